@@ -1,0 +1,84 @@
+"""Runs test-mode conversions, one ngspice deck a case, and prints the trip times and the readings."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import reading
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DRAWN_SWITCH = "0.4u"
+WEAK_SWITCH = "1.6u"
+FAILURE = re.compile(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open|no such command", re.M)
+
+# label, temperature, supply (None: the corner's), step between the discharges, precharge switch length
+CASES = {
+    "sweep": [(f"{temp}c", temp, None, 0.0, DRAWN_SWITCH) for temp in reading.SWEEP_TEMPS],
+    "supply": [("20c", 20, 1.2, 0.0, DRAWN_SWITCH), ("90c", 90, 1.2, 0.0, DRAWN_SWITCH),
+               ("1v08", 50, 1.08, 0.0, DRAWN_SWITCH), ("1v20", 50, 1.2, 0.0, DRAWN_SWITCH),
+               ("1v32", 50, 1.32, 0.0, DRAWN_SWITCH),
+               ("step_down", 50, 1.2, -0.06, DRAWN_SWITCH), ("step_up", 50, 1.2, 0.06, DRAWN_SWITCH)],
+    "precharge": [(f"{name}_{temp}c", temp, None, 0.0, length)
+                  for name, length in (("drawn", DRAWN_SWITCH), ("weak", WEAK_SWITCH)) for temp in (0, 100)],
+}
+
+
+def deck(label, celsius, level, step, switch_length):
+    lines = [f"lumen-leak conversion {label}",
+             f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+             f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+             f'.include "{ROOT}/circuit/ll_core.sp"',
+             '.include "ctrl_io.sp"']
+    body = (ROOT / "benches" / "pair.sp").read_text()
+    fields = {"LABEL": label, "CELSIUS": f"{celsius:g}", "STEP": f"{step:g}", "SWITCH_LENGTH": switch_length}
+    for name, value in fields.items():
+        body = body.replace(f"@{name}@", value)
+    lines.append(body)
+    if level is not None:
+        lines.append(f".param level={level:g}")
+    return "\n".join(lines) + "\n.end\n"
+
+
+def run(kind, folder):
+    # ngspice lowers the case of a path in sim_args, so the controller is linked beside the decks
+    controller = folder / "controller.vvp"
+    controller.unlink(missing_ok=True)
+    controller.symlink_to(ROOT / "build" / "rtl" / "ll_ctrl.vvp")
+    fragment = (ROOT / "benches" / "ctrl_io.sp").read_text().replace("$ROOT/build/rtl/ll_ctrl.vvp", "./controller.vvp")
+    (folder / "ctrl_io.sp").write_text(fragment)
+    text = ""
+    for label, celsius, level, step, switch_length in CASES[kind]:
+        path = folder / f"case_{label}.sp"
+        path.write_text(deck(label, celsius, level, step, switch_length))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"case_{label}.log").write_text(log)
+        if done.returncode or FAILURE.search(log):
+            found = FAILURE.search(log)
+            raise reading.Missing(f"case {label}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {path.with_suffix('.log')}")
+        text += "\n".join(line for line in log.splitlines() if line.startswith(("t0_", "tb_", "vbias_excursion_"))) + "\n"
+    return text
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in CASES:
+        print(f"usage: pairs.py {'|'.join(CASES)}", file=sys.stderr)
+        return 2
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    try:
+        text = run(argv[1], folder)
+        (folder / "pairs.log").write_text(text)
+        figures = reading.figures(argv[1], text, lambda name: (folder / name).read_text())
+    except (OSError, KeyError, reading.Missing, ZeroDivisionError) as error:
+        print(f"pairs.py: {error}", file=sys.stderr)
+        return 1
+    print(text, end="")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
