@@ -7,23 +7,25 @@
 xcore vdda 0 vref pchg_n sel trip_hi trip_lo ll_core
 xctrl vdd 0 rst_n test_mode start strobe test_sel pchg_n sel trip_hi trip_lo trip_raw busy done sdo ctrl_io
 
-* core supply of the tile, with a step source that the tester moves between the discharges
-vsupply supply_source 0 {level}
+* core supply of the tile and the reference rise together from 0 V in 10 us; the step source is
+* moved by the tester between the discharges
+vsupply supply_source 0 pwl(0 0 10u {level})
 vstep supply_source supply_stepped 0
 rvdd supply_stepped vdd 1
-rvdda supply_stepped vdda 1
+vvdda supply_stepped vdda_meter 0
+rvdda vdda_meter vdda 1
 cdecap supply_stepped 0 100p
-vvref vref_source 0 {vref}
+vvref vref_source 0 pwl(0 0 10u {vref})
 rvref vref_source vref 200
 
-* tester pins
-vrst rst_source 0 pwl(0 0 2u 0 2.001u {level})
+* tester pins: the strobe period is the normal precharge of 4096 clk
+vrst rst_source 0 pwl(0 0 15u 0 15.001u {level})
 rrst rst_source rst_n 1k
-vtest test_source 0 {level}
+vtest test_source 0 pwl(0 0 10u {level})
 rtest test_source test_mode 1k
-vstart start_source 0 pwl(0 0 3u 0 3.001u {level} 6u {level} 6.001u 0)
+vstart start_source 0 pwl(0 0 18u 0 18.001u {level} 22u {level} 22.001u 0)
 rstart start_source start 1k
-vstrobe strobe_source 0 pulse(0 {level} 5u 1n 1n 8.192u 16.384u)
+vstrobe strobe_source 0 pulse(0 {level} 20u 1n 1n 8.192u 16.384u)
 rstrobe strobe_source strobe 1k
 vsel sel_source 0 0
 rsel sel_source test_sel 1k
@@ -35,7 +37,7 @@ cdone done 0 2p
 csdo sdo 0 2p
 
 .control
-save v(xcore.vbias) v(pchg_n) v(trip_hi) v(trip_lo) v(trip_raw) v(done) v(supply_source)
+save v(xcore.vbias) v(pchg_n) v(trip_hi) v(trip_lo) v(trip_raw) v(busy) v(done) v(supply_source) i(vvdda) i(vvref)
 option temp=@CELSIUS@
 alter @n.xcore.xpre.xmp.nsg13_hv_pmos[l] = @SWITCH_LENGTH@
 let tmax = 10u
@@ -46,14 +48,14 @@ stop when v(pchg_n) > 0.75
 tran 1n 200m 0 $&tmax
 delete all
 let high = v(supply_source)[length(v(supply_source))-1]
-alter @vstrobe[pulse] = [ 0 0 5e-6 1e-9 1e-9 8.192e-6 16.384e-6 ]
+alter @vstrobe[pulse] = [ 0 0 20e-6 1e-9 1e-9 8.192e-6 16.384e-6 ]
 stop when v(trip_raw) > 0.75
 resume
 delete all
 stop when v(trip_raw) < 0.3
 resume
 delete all
-alter @vstrobe[pulse] = [ 0 $&high 5e-6 1e-9 1e-9 8.192e-6 16.384e-6 ]
+alter @vstrobe[pulse] = [ 0 $&high 20e-6 1e-9 1e-9 8.192e-6 16.384e-6 ]
 alter vsel dc=$&high
 alter vstep dc=@STEP@
 stop when v(pchg_n) < 0.3
@@ -62,14 +64,14 @@ delete all
 stop when v(pchg_n) > 0.75
 resume
 delete all
-alter @vstrobe[pulse] = [ 0 0 5e-6 1e-9 1e-9 8.192e-6 16.384e-6 ]
+alter @vstrobe[pulse] = [ 0 0 20e-6 1e-9 1e-9 8.192e-6 16.384e-6 ]
 stop when v(trip_raw) > 0.75
 resume
 delete all
 stop when v(trip_raw) < 0.3
 resume
 delete all
-alter @vstrobe[pulse] = [ 0 $&high 5e-6 1e-9 1e-9 8.192e-6 16.384e-6 ]
+alter @vstrobe[pulse] = [ 0 $&high 20e-6 1e-9 1e-9 8.192e-6 16.384e-6 ]
 stop when v(done) > 0.75
 resume
 delete all
@@ -77,11 +79,13 @@ stop when v(done) < 0.3
 resume
 delete all
 
-* trip times
+* phase edges and trip times
 let half = high/2
-meas tran release0 when v(pchg_n)=$&half rise=1 from=3u
+meas tran start0 when v(busy)=$&half rise=1 from=16u
+meas tran release0 when v(pchg_n)=$&half rise=1 from=$&start0
 meas tran high0 when v(trip_hi)=0.6 rise=1 from=$&release0
 meas tran low0 when v(trip_lo)=0.6 rise=1 from=$&release0
+meas tran start1 when v(pchg_n)=$&half fall=1 from=$&low0
 meas tran release1 when v(pchg_n)=$&half rise=1 from=$&low0
 meas tran high1 when v(trip_hi)=0.6 rise=1 from=$&release1
 meas tran low1 when v(trip_lo)=0.6 rise=1 from=$&release1
@@ -99,6 +103,20 @@ if bias_set - bias_low > excursion
   let excursion = bias_set - bias_low
 end
 echo "vbias_excursion_@LABEL@ = $&excursion"
+
+* conversion at the normal phase lengths: two precharges of 4096 clk, both discharges to the
+* lower trip, two clk of synchroniser after each
+let conv_time_ms = 1e3*(2*4096*4e-9 + (low0 - release0) + (low1 - release1) + 4*4e-9)
+echo "conv_time_ms_@LABEL@ = $&conv_time_ms"
+
+* analog current over both precharge-and-discharge spans, divider and detectors included
+meas tran charge0 integ i(vvdda) from=$&start0 to=$&low0
+meas tran charge0_ref integ i(vvref) from=$&start0 to=$&low0
+meas tran charge1 integ i(vvdda) from=$&start1 to=$&low1
+meas tran charge1_ref integ i(vvref) from=$&start1 to=$&low1
+* the meter takes vdda current as positive, the reference source as negative
+let iavg_ua = 1e6*(charge0 - charge0_ref + charge1 - charge1_ref)/((low0 - start0) + (low1 - start1))
+echo "iavg_ua_@LABEL@ = $&iavg_ua"
 
 * trip_raw over the conversion and the precharge after it, for the pulse count
 wrdata raw_@LABEL@.txt v(trip_raw)

@@ -12,6 +12,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 DRAWN_SWITCH = "0.4u"
 WEAK_SWITCH = "1.6u"
 FAILURE = re.compile(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open|no such command", re.M)
+# a case that stops on 'timestep too small' is run again with these solver tolerances, in turn,
+# because convergence at picoampere currents depends on them; each run keeps its own log
+RETRY_OPTIONS = ["", "chgtol=1e-17", "abstol=1e-16", "chgtol=1e-18"]
 
 # label, temperature, supply (None: the corner's), step between the discharges, precharge switch length
 CASES = {
@@ -20,17 +23,26 @@ CASES = {
                ("1v08", 50, 1.08, 0.0, DRAWN_SWITCH), ("1v20", 50, 1.2, 0.0, DRAWN_SWITCH),
                ("1v32", 50, 1.32, 0.0, DRAWN_SWITCH),
                ("step_down", 50, 1.2, -0.06, DRAWN_SWITCH), ("step_up", 50, 1.2, 0.06, DRAWN_SWITCH)],
+    "convert": [],
     "precharge": [(f"{name}_{temp}c", temp, None, 0.0, length)
                   for name, length in (("drawn", DRAWN_SWITCH), ("weak", WEAK_SWITCH)) for temp in (0, 100)],
 }
 
 
-def deck(label, celsius, level, step, switch_length):
+def cases(kind):
+    if kind == "convert":
+        return [("conv", float(os.environ["SIGNOFF_TEMP"]), None, 0.0, DRAWN_SWITCH)]
+    return CASES[kind]
+
+
+def deck(label, celsius, level, step, switch_length, options):
     lines = [f"lumen-leak conversion {label}",
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
              f'.include "{ROOT}/circuit/ll_core.sp"',
              '.include "ctrl_io.sp"']
+    if options:
+        lines.append(f".option {options}")
     body = (ROOT / "benches" / "pair.sp").read_text()
     fields = {"LABEL": label, "CELSIUS": f"{celsius:g}", "STEP": f"{step:g}", "SWITCH_LENGTH": switch_length}
     for name, value in fields.items():
@@ -49,16 +61,20 @@ def run(kind, folder):
     fragment = (ROOT / "benches" / "ctrl_io.sp").read_text().replace("$ROOT/build/rtl/ll_ctrl.vvp", "./controller.vvp")
     (folder / "ctrl_io.sp").write_text(fragment)
     text = ""
-    for label, celsius, level, step, switch_length in CASES[kind]:
-        path = folder / f"case_{label}.sp"
-        path.write_text(deck(label, celsius, level, step, switch_length))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / f"case_{label}.log").write_text(log)
-        if done.returncode or FAILURE.search(log):
+    for label, celsius, level, step, switch_length in cases(kind):
+        for attempt, options in enumerate(RETRY_OPTIONS):
+            path = folder / f"case_{label}{'_retry' * bool(attempt)}{attempt or ''}.sp"
+            path.write_text(deck(label, celsius, level, step, switch_length, options))
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+            log = done.stdout + done.stderr
+            path.with_suffix(".log").write_text(log)
             found = FAILURE.search(log)
-            raise reading.Missing(f"case {label}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {path.with_suffix('.log')}")
-        text += "\n".join(line for line in log.splitlines() if line.startswith(("t0_", "tb_", "vbias_excursion_"))) + "\n"
+            if not (done.returncode or found):
+                break
+            if not found or "Timestep too small" not in found[0] or attempt == len(RETRY_OPTIONS) - 1:
+                raise reading.Missing(f"case {label}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {path.with_suffix('.log')}")
+        text += f"retries_{label} = {attempt}\n"
+        text += "\n".join(line for line in log.splitlines() if line.startswith(("t0_", "tb_", "vbias_excursion_", "conv_time_ms_", "iavg_ua_"))) + "\n"
     return text
 
 

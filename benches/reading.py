@@ -120,9 +120,14 @@ def precharge(found):
     return {"lnr_shift_pct_max": abs(worst(shifts))}
 
 
+def convert(found):
+    """One conversion at the normal phase lengths."""
+    return {name: need(found, f"{name}_conv") for name in ("conv_time_ms", "iavg_ua", "t0", "tb")}
+
+
 def figures(kind, text, waveforms):
     """The figures of one bench from the lines that its runs printed; waveforms(name) gives a written file."""
     found = values(text)
     if kind == "sweep":
         return sweep(found, waveforms)
-    return {"supply": supply, "precharge": precharge}[kind](found)
+    return {"supply": supply, "precharge": precharge, "convert": convert}[kind](found)

@@ -29,7 +29,7 @@ set worst = 0
 foreach celsius 0 100
   option temp=$celsius
   set ratio = 0
-  foreach level 0.45 0.6 0.75
+  foreach level 0.2 0.4 0.6
     alter vsense dc=$level
     alter vm1 dc=$level
     op

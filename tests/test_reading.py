@@ -149,3 +149,11 @@ def test_precharge_shift():
             lines += [f"t0_{name}_{temp}c = 1e-3", f"tb_{name}_{temp}c = {1e-3 / math.exp(3.0) * (factor if temp == 100 else 1.0)}"]
     figures = reading.figures("precharge", "\n".join(lines), None)
     assert figures["lnr_shift_pct_max"] == pytest.approx(100 * math.log(1.001) / 3.0, rel=1e-6)
+
+
+def test_convert_figures():
+    text = "conv_time_ms_conv = 21.5\niavg_ua_conv = 1.1\nt0_conv = 1e-2\ntb_conv = 2e-4"
+    figures = reading.figures("convert", text, None)
+    assert figures == {"conv_time_ms": 21.5, "iavg_ua": 1.1, "t0": 1e-2, "tb": 2e-4}
+    with pytest.raises(reading.Missing):
+        reading.figures("convert", text.replace("iavg_ua_conv", "iavg_conv"), None)
