@@ -25,7 +25,7 @@ In block runs of the first design, d_LO - d_HI reached -4.2% of the window at ff
 at fs, 0 C on the fast slope of the second discharge. The redesign holds it within 0.13% at tt, ss,
 sf and fs, but not at ff, 100 C, where it is -2.25% on the fast slope and -0.49% on the slow one.
 Most of that difference follows temperature smoothly and is removed by the two-point trim: the
-sweep at ff reads within 0.64 C after trim. It stays an open item, because it is not small at the
+sweep at ff reads within 1.12 C after trim. It stays an open item, because it is not small at the
 source and the model must carry it.
 
 Convergence at picoampere currents
@@ -34,7 +34,12 @@ Convergence at picoampere currents
 Transient runs stopped with "timestep too small" at tt, 0 C, first at the trip of the upper
 detector and then at the reset edge at ff, 0 C, with trouble reported on a divider node. The
 default abstol of 1 pA is larger than the currents that decide these nodes. The options were set
-to reltol=1e-4, abstol=1e-15, chgtol=1e-16 with Gear integration for every bench.
+to reltol=1e-4, abstol=1e-15, chgtol=1e-16 with Gear integration for every bench. The point of
+failure still moves with the tolerances: mismatch sample 21 at tt, 1.08 V stopped at the release
+edge of its 90 C case with these options and ran with chgtol=1e-17. A case that stops with
+"timestep too small" is therefore run again by ``benches/pairs.py`` with chgtol=1e-17,
+abstol=1e-16 and chgtol=1e-18 in turn. Every attempt keeps its log, the number of retries is
+printed as ``retries_<case>``, and a case that fails every attempt fails the bench.
 
 Controller co-simulation cannot be restarted
 --------------------------------------------
@@ -58,11 +63,19 @@ Loop variable named temp
 A ``foreach temp`` loop in a .control block printed its figures under the label of 27 C, because
 ``option temp`` also sets the shell variable temp. The loop variable is now ``celsius``.
 
+Conversion time after the detector redesign
+-------------------------------------------
+
+The redesigned detector trips lower (V_H 0.52 to 0.71 V, V_L 0.12 to 0.38 V), so the first
+discharge runs further. With M1 at w=3u the conversion at ss, 0 C, 1.08 V took 32.0 ms against the
+30 ms limit (convert bench). At w=4u it took 21.1 ms, but mismatch sample 23 took 30.3 ms. M1 is
+now w=4.5u, which gives 17.7 ms nominal.
+
 Gate tunnelling of M1
 ---------------------
 
 The gate-drain tunnelling of M1 itself does not scale with VBIAS, so it acts as other current on
 SENSE. With it counted, the sense_other bench gives 1.9% of M1's gate-at-ground current at ss,
-0 C against a budget of 0.3% (first detector levels, V_H near 0.8 V). The redesigned detector's
-lower levels reduce it, but the budget is not met. It stays open, and the trimmed sweep at ss
-reads within 0.43 C.
+0 C against a budget of 0.3% (first detector levels, V_H near 0.8 V). With the redesigned
+detector's lower levels the figure is 1.0% at ss, 0 C, and 1.0% at sf, 100 C, where the off
+current of the precharge switch adds to it. The budget is not met, and the row stays open.

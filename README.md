@@ -31,7 +31,48 @@ run named in the last column. `make test` runs `signoff run signoff/lumen_leak.t
 all of them again. Rows that are not met, and parts that are not built, are listed in
 `signoff/pending`.
 
-RESULTS_TABLE
+| Row of the specification | Limit | Schematic figure | Run |
+|---|---|---|---|
+| Log ratio falls at each temperature step, typical (function_typical) | at least 0.02 | 0.081 | S1 |
+| The same at every corner (function_corners) | at least 0.02 | 0.081 (tt) to 0.087 (ff) | S1, S2 |
+| Error after trim at 20 and 90 C, 0 to 100 C (error_trimmed) | within 2.0 C | 1.12 C at ff; tt 0.82, ss 0.51, sf 0.56, fs 1.08 | S1, S2 |
+| Mismatch, 3 sigma about the mean, 1.08 V, 30 samples, 0 C | within 2.5 C | 0.54 to 1.00 C | S3 |
+| The same at 50 C | within 2.5 C | -0.72 to -0.38 C | S3 |
+| The same at 75 C | within 2.5 C | -0.50 to -0.19 C | S3 |
+| The same at 100 C | within 2.5 C | 0.14 to 0.46 C | S3 |
+| Shift of the reading over 1.08 to 1.32 V, 50 C (supply_shift) | at most 1.5 C | 0.040 C at ff | S2, S4 |
+| Conversion time, ss, 0 C, 1.08 V (conversion_time) | at most 30 ms | 17.7 ms | S6 |
+| Mismatch samples finishing both discharges (mismatch_finishing) | at most 30 ms | 14.4 to 25.0 ms | S6 |
+| Analog supply current, tt, 27 C (supply_current) | at most 4 uA | 1.12 uA | S7 |
+| Model against transistors (model_agreement) | within 0.5 C | not built | |
+| Stretch: error after a gain trim at 50 C (error_one_point) | within 3 C | 3.75 C at tt (missed); ss 2.24, ff 3.53, sf 3.09, fs 3.20 | S1, S2 |
+| Stretch: quantisation step at 100 C (quantisation) | at most 0.5 C | not built | |
+
+The project's own rows:
+
+| Row | Limit | Schematic figure | Run |
+|---|---|---|---|
+| Other current onto SENSE over M1's gate-at-ground current (other_current) | at most 0.3% | 1.03% at ss, 0 C and at sf, 100 C (missed) | S8 |
+| Inversion coefficient of M1 at V_BIAS (inversion_coefficient) | at most 0.05 | 0.034 at ff, 100 C | S8 |
+| trip_raw pulses other than one a discharge (trip_raw_pulses) | 0 | 0 at every corner | S1, S2 |
+| lnR change with a four times weaker precharge switch (precharge_switch) | at most 0.1% | 0.022% | S4 |
+| Reading shift for a 60 mV supply step between the discharges (supply_step) | at most 1.5 C | 0.041 C at ff | S2, S4 |
+
+Other figures of the same runs: lnR is 4.04 at 0 C and 3.01 at 100 C at tt. tB at 100 C is
+237 ns at tt, 47 ns at ff, 1.49 us at ss, 508 ns at sf and 127 ns at fs. The largest VBIAS
+excursion in the timed window of the second discharge is 0.42 mV (fs), against a budget of 20 uV.
+
+Runs, each on the schematic with `signoff sim signoff/lumen_leak.toml`:
+
+| Run | Arguments |
+|---|---|
+| S1 | `sweep --corner tt --samples 0` |
+| S2 | `sweep supply --corner ss,ff,sf,fs --samples 0` |
+| S3 | `sweep --corner tt` (30 mismatch samples at 1.08 V) |
+| S4 | `supply precharge --corner tt` |
+| S6 | `convert --corner ss` (30 mismatch samples) |
+| S7 | `convert --corner ss,tt --samples 0` |
+| S8 | `sense_other m1_ic --corner ss,sf,ff,tt,fs` |
 
 ## Use
 
