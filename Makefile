@@ -16,6 +16,7 @@ build/rtl/ll_ctrl.vvp: rtl/ll_ctrl.sv
 # reading table at the typical corner, from the transistor sweep
 sweep: rtl
 	signoff sim signoff/lumen_leak.toml sweep --corner tt --samples 0
+	@cat build/signoff/lumen_leak.sim.sweep/spec/sweep/tt/reading.txt
 
 unit:
 	$(PYTHON) -m pytest -q tests

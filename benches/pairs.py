@@ -87,6 +87,8 @@ def main(argv):
         text = run(argv[1], folder)
         (folder / "pairs.log").write_text(text)
         figures = reading.figures(argv[1], text, lambda name: (folder / name).read_text())
+        if argv[1] == "sweep":
+            (folder / "reading.txt").write_text(reading.table(reading.values(text), figures))
     except (OSError, KeyError, reading.Missing, ZeroDivisionError) as error:
         print(f"pairs.py: {error}", file=sys.stderr)
         return 1

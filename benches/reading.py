@@ -131,3 +131,11 @@ def figures(kind, text, waveforms):
     if kind == "sweep":
         return sweep(found, waveforms)
     return {"supply": supply, "precharge": precharge, "convert": convert}[kind](found)
+
+
+def table(found, figures):
+    """The reading table of a sweep: trip times, log ratio and trimmed error at each temperature."""
+    lines = ["  T (C)       t0 (s)       tB (s)     lnR   error (C)"]
+    for temp in SWEEP_TEMPS:
+        lines.append(f"{temp:7d} {found[f't0_{temp}c']:12.5e} {found[f'tb_{temp}c']:12.5e} {figures[f'lnr_{temp}c']:7.4f} {figures[f'err_{temp}c']:11.3f}")
+    return "\n".join(lines) + "\n"

@@ -77,5 +77,6 @@ Gate tunnelling of M1
 The gate-drain tunnelling of M1 itself does not scale with VBIAS, so it acts as other current on
 SENSE. With it counted, the sense_other bench gives 1.9% of M1's gate-at-ground current at ss,
 0 C against a budget of 0.3% (first detector levels, V_H near 0.8 V). With the redesigned
-detector's lower levels the figure is 1.0% at ss, 0 C, and 1.0% at sf, 100 C, where the off
-current of the precharge switch adds to it. The budget is not met, and the row stays open.
+detector's lower levels and M1 at w=4.5u the figure is 0.84% at ss, 0 C and 0.61% at sf, where
+the off current of the precharge switch adds to it at 100 C (``signoff run``, schematic). The
+budget is not met, and the row stays open.

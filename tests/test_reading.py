@@ -41,6 +41,13 @@ def test_ideal_law_reads_exactly():
     assert figures["vbias_excursion_max_uv"] == pytest.approx(10)
 
 
+def test_reading_table():
+    found = reading.values(ideal_log())
+    text = reading.table(found, reading.sweep(found, two_pulses))
+    assert len(text.splitlines()) == 1 + len(reading.SWEEP_TEMPS)
+    assert text.splitlines()[1].split()[0] == "0"
+
+
 def test_trim_constants():
     lnr = {20: IDEAL_GAIN / 293.15, 90: IDEAL_GAIN / 363.15}
     slope, offset = reading.two_point_trim(lnr)

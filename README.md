@@ -16,7 +16,7 @@ supply.
  VDDA ──[ll_precharge]──┐                              │   │           │        │
            PCHG_N ──────┤ SENSE ──┬──[ll_trip, VBP = 0]───── TRIP_HI ──┼──> ll_ctrl
                         │         └──[ll_trip, VBP tap]──── TRIP_LO ───┘        │
-                   [ll_sense: C_S 121 fF, M1 4/0.25 um]──GATE──[ll_gate_select]──┘ SEL
+                   [ll_sense: C_S 121 fF, M1 4.5/0.25 um]──GATE──[ll_gate_select]──┘ SEL
 ```
 
 The analog core `ll_core` (circuit/) holds five leaf blocks, each a hand-written SPICE
@@ -52,8 +52,8 @@ The project's own rows:
 
 | Row | Limit | Schematic figure | Run |
 |---|---|---|---|
-| Other current onto SENSE over M1's gate-at-ground current (other_current) | at most 0.3% | 1.03% at ss, 0 C and at sf, 100 C (missed) | S8 |
-| Inversion coefficient of M1 at V_BIAS (inversion_coefficient) | at most 0.05 | 0.034 at ff, 100 C | S8 |
+| Other current onto SENSE over M1's gate-at-ground current (other_current) | at most 0.3% | 0.84% at ss, 0 C; 0.61% sf, 0.33% tt, 0.27% fs, 0.23% ff (missed at ss, sf, tt) | S9 |
+| Inversion coefficient of M1 at V_BIAS (inversion_coefficient) | at most 0.05 | 0.037 at ff, 100 C | S9 |
 | trip_raw pulses other than one a discharge (trip_raw_pulses) | 0 | 0 at every corner | S1, S2 |
 | lnR change with a four times weaker precharge switch (precharge_switch) | at most 0.1% | 0.022% | S4 |
 | Reading shift for a 60 mV supply step between the discharges (supply_step) | at most 1.5 C | 0.041 C at ff | S2, S4 |
@@ -62,7 +62,7 @@ Other figures of the same runs: lnR is 4.04 at 0 C and 3.01 at 100 C at tt. tB a
 237 ns at tt, 47 ns at ff, 1.49 us at ss, 508 ns at sf and 127 ns at fs. The largest VBIAS
 excursion in the timed window of the second discharge is 0.42 mV (fs), against a budget of 20 uV.
 
-Runs, each on the schematic with `signoff sim signoff/lumen_leak.toml`:
+Runs, each on the schematic, S1 to S7 with `signoff sim signoff/lumen_leak.toml`:
 
 | Run | Arguments |
 |---|---|
@@ -72,7 +72,7 @@ Runs, each on the schematic with `signoff sim signoff/lumen_leak.toml`:
 | S4 | `supply precharge --corner tt` |
 | S6 | `convert --corner ss` (30 mismatch samples) |
 | S7 | `convert --corner ss,tt --samples 0` |
-| S8 | `sense_other m1_ic --corner ss,sf,ff,tt,fs` |
+| S9 | `make test` on a clean clone through `.ci/run`, that is `signoff run signoff/lumen_leak.toml`; it gave the same figures for every row that S1 to S7 measured |
 
 ## Use
 
