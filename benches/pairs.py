@@ -23,13 +23,16 @@ CASES = {
                ("1v08", 50, 1.08, 0.0, DRAWN_SWITCH), ("1v20", 50, 1.2, 0.0, DRAWN_SWITCH),
                ("1v32", 50, 1.32, 0.0, DRAWN_SWITCH),
                ("step_down", 50, 1.2, -0.06, DRAWN_SWITCH), ("step_up", 50, 1.2, 0.06, DRAWN_SWITCH)],
-    "convert": [],
     "precharge": [(f"{name}_{temp}c", temp, None, 0.0, length)
                   for name, length in (("drawn", DRAWN_SWITCH), ("weak", WEAK_SWITCH)) for temp in (0, 100)],
 }
 
 
+KINDS = (*CASES, "convert")
+
+
 def cases(kind):
+    """A convert run is one case at the corner's own temperature."""
     if kind == "convert":
         return [("conv", float(os.environ["SIGNOFF_TEMP"]), None, 0.0, DRAWN_SWITCH)]
     return CASES[kind]
@@ -79,8 +82,8 @@ def run(kind, folder):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in CASES:
-        print(f"usage: pairs.py {'|'.join(CASES)}", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in KINDS:
+        print(f"usage: pairs.py {'|'.join(KINDS)}", file=sys.stderr)
         return 2
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     try:
