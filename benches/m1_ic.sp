@@ -1,7 +1,7 @@
 lumen-leak m1 inversion coefficient at vbias
 
 xsense sense gate 0 ll_sense
-vsense sense_source 0 0.6
+vsense sense_source 0 0.2
 rsense sense_source sense 1k
 vgate gate_source 0 0
 rgate gate_source gate 1k

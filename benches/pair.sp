@@ -10,13 +10,13 @@ xctrl vdd 0 rst_n test_mode start strobe test_sel pchg_n sel trip_hi trip_lo tri
 * core supply of the tile and the reference rise together from 0 V in 10 us; the step source is
 * moved by the tester between the discharges
 vsupply supply_source 0 pwl(0 0 10u {level})
-vstep supply_source supply_stepped 0
+vstep supply_stepped supply_source 0
 rvdd supply_stepped vdd 1
 vvdda supply_stepped vdda_meter 0
 rvdda vdda_meter vdda 1
 cdecap supply_stepped 0 100p
 vvref vref_source 0 pwl(0 0 10u {vref})
-rvref vref_source vref 200
+rvref vref_source vref 10k
 
 * tester pins: the strobe period is the normal precharge of 4096 clk
 vrst rst_source 0 pwl(0 0 15u 0 15.001u {level})
@@ -39,11 +39,11 @@ csdo sdo 0 2p
 .control
 save v(xcore.vbias) v(pchg_n) v(trip_hi) v(trip_lo) v(trip_raw) v(busy) v(done) v(supply_source) i(vvdda) i(vvref)
 option temp=@CELSIUS@
-alter @n.xcore.xpre.xmp.nsg13_hv_pmos[l] = @SWITCH_LENGTH@
+@SWITCH_ALTER@
 let tmax = 10u
 
 * the tester holds the strobe low from each release to the lower trip, then steps on;
-* after the first discharge it selects vbias and, in the step cases, moves the supply
+* once the second precharge has begun it selects vbias and, in the step cases, moves the supply
 stop when v(pchg_n) > 0.75
 tran 1n 200m 0 $&tmax
 delete all
@@ -56,11 +56,11 @@ stop when v(trip_raw) < 0.3
 resume
 delete all
 alter @vstrobe[pulse] = [ 0 $&high 20e-6 1e-9 1e-9 8.192e-6 16.384e-6 ]
-alter vsel dc=$&high
-alter vstep dc=@STEP@
 stop when v(pchg_n) < 0.3
 resume
 delete all
+alter vsel dc=$&high
+alter vstep dc=@STEP@
 stop when v(pchg_n) > 0.75
 resume
 delete all
@@ -89,10 +89,27 @@ meas tran start1 when v(pchg_n)=$&half fall=1 from=$&low0
 meas tran release1 when v(pchg_n)=$&half rise=1 from=$&low0
 meas tran high1 when v(trip_hi)=0.6 rise=1 from=$&release1
 meas tran low1 when v(trip_lo)=0.6 rise=1 from=$&release1
-let t0 = low0 - high0
-let tb = low1 - high1
-echo "t0_@LABEL@ = $&t0"
-echo "tb_@LABEL@ = $&tb"
+* meas keeps seven significant digits of what it finds, so each window is measured as a
+* difference (trig, targ) and not taken from two absolute times, which would round it to 1 ns
+meas tran t0_@LABEL@ trig v(trip_hi) val=0.6 rise=1 td=$&release0 targ v(trip_lo) val=0.6 rise=1 td=$&release0
+meas tran tb_@LABEL@ trig v(trip_hi) val=0.6 rise=1 td=$&release1 targ v(trip_lo) val=0.6 rise=1 td=$&release1
+print t0_@LABEL@ tb_@LABEL@
+
+* trip_raw pulse widths against the analog windows
+meas tran raw0_@LABEL@ trig v(trip_raw) val=$&half rise=1 td=$&release0 targ v(trip_raw) val=$&half fall=1 td=$&release0
+meas tran raw1_@LABEL@ trig v(trip_raw) val=$&half rise=1 td=$&release1 targ v(trip_raw) val=$&half fall=1 td=$&release1
+print raw0_@LABEL@ raw1_@LABEL@
+
+* reference pin: its load at the start of the conversion and its largest change up to the last trip
+meas tran vref_start find i(vvref) at=$&start0
+meas tran vref_top max i(vvref) from=$&start0 to=$&low1
+meas tran vref_bottom min i(vvref) from=$&start0 to=$&low1
+let vref_load_ua_@LABEL@ = -1e6*vref_start
+let vref_change_na_@LABEL@ = 1e9*(vref_top - vref_start)
+if vref_start - vref_bottom > vref_top - vref_start
+  let vref_change_na_@LABEL@ = 1e9*(vref_start - vref_bottom)
+end
+print vref_load_ua_@LABEL@ vref_change_na_@LABEL@
 
 * vbias during the timed window of the second discharge, against its value at release
 meas tran bias_set find v(xcore.vbias) at=$&release1

@@ -15,6 +15,7 @@ FAILURE = re.compile(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s
 # a case that stops on 'timestep too small' is run again with these solver tolerances, in turn,
 # because convergence at picoampere currents depends on them; each run keeps its own log
 RETRY_OPTIONS = ["", "chgtol=1e-17", "abstol=1e-16", "chgtol=1e-18"]
+DRAWN_CORE = re.compile(r"^\s*\.subckt\s+ll_core\s", re.M | re.I)
 
 # label, temperature, supply (None: the corner's), step between the discharges, precharge switch length
 CASES = {
@@ -39,15 +40,20 @@ def cases(kind):
 
 
 def deck(label, celsius, level, step, switch_length, options):
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     lines = [f"lumen-leak conversion {label}",
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-             f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-             f'.include "{ROOT}/circuit/ll_core.sp"',
-             '.include "ctrl_io.sp"']
+             f'.include "{netlist}"']
+    # the drawn core comes extracted in the netlist; the schematic benches build it from its leaves
+    if not DRAWN_CORE.search(netlist.read_text()):
+        lines.append(f'.include "{ROOT}/circuit/ll_core.sp"')
+    lines.append('.include "ctrl_io.sp"')
     if options:
         lines.append(f".option {options}")
     body = (ROOT / "benches" / "pair.sp").read_text()
-    fields = {"LABEL": label, "CELSIUS": f"{celsius:g}", "STEP": f"{step:g}", "SWITCH_LENGTH": switch_length}
+    # the alter erases the kit's mismatch draw of the switch length, so only the weak case has it
+    alter = "" if switch_length == DRAWN_SWITCH else f"alter @n.xcore.xpre.xmp.nsg13_hv_pmos[l] = {switch_length}"
+    fields = {"LABEL": label, "CELSIUS": f"{celsius:g}", "STEP": f"{step:g}", "SWITCH_ALTER": alter}
     for name, value in fields.items():
         body = body.replace(f"@{name}@", value)
     lines.append(body)
@@ -57,10 +63,15 @@ def deck(label, celsius, level, step, switch_length, options):
 
 
 def run(kind, folder):
+    # without the controller d_cosim never answers and ngspice spins on the first case
+    built = ROOT / "build" / "rtl" / "ll_ctrl.vvp"
+    if not built.is_file():
+        raise reading.Missing(f"the controller is not built ({built} is missing): run make rtl first")
+
     # ngspice lowers the case of a path in sim_args, so the controller is linked beside the decks
     controller = folder / "controller.vvp"
     controller.unlink(missing_ok=True)
-    controller.symlink_to(ROOT / "build" / "rtl" / "ll_ctrl.vvp")
+    controller.symlink_to(built)
     fragment = (ROOT / "benches" / "ctrl_io.sp").read_text().replace("$ROOT/build/rtl/ll_ctrl.vvp", "./controller.vvp")
     (folder / "ctrl_io.sp").write_text(fragment)
     text = ""
@@ -77,7 +88,7 @@ def run(kind, folder):
             if not found or "Timestep too small" not in found[0] or attempt == len(RETRY_OPTIONS) - 1:
                 raise reading.Missing(f"case {label}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {path.with_suffix('.log')}")
         text += f"retries_{label} = {attempt}\n"
-        text += "\n".join(line for line in log.splitlines() if line.startswith(("t0_", "tb_", "vbias_excursion_", "conv_time_ms_", "iavg_ua_"))) + "\n"
+        text += "\n".join(line for line in log.splitlines() if line.startswith(("t0_", "tb_", "raw0_", "raw1_", "vbias_excursion_", "vref_load_ua_", "vref_change_na_", "conv_time_ms_", "iavg_ua_"))) + "\n"
     return text
 
 

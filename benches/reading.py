@@ -89,10 +89,27 @@ def sweep(found, waveforms):
     gain = gain_trim(lnr)
     figures["err1_abs_max_c"] = abs(worst([gain / lnr[temp] - ZERO_C - temp for temp in SWEEP_TEMPS]))
     figures["vbias_excursion_max_uv"] = 1e6 * max(abs(need(found, f"vbias_excursion_{temp}c")) for temp in SWEEP_TEMPS)
+    figures["raw_width_err_pct_max"] = max(raw_width_errors(found, [f"{temp}c" for temp in SWEEP_TEMPS]))
+    figures |= reference_pin(found, [f"{temp}c" for temp in SWEEP_TEMPS])
     pulses = [rises(waveforms(f"raw_{temp}c.txt")) for temp in SWEEP_TEMPS]
     figures |= {f"raw_pulses_{temp}c": count for temp, count in zip(SWEEP_TEMPS, pulses)}
     figures["raw_pulse_faults"] = sum(count != 2 for count in pulses)
     return figures
+
+
+def raw_width_errors(found, labels):
+    """trip_raw pulse widths against the trip windows of both discharges, in percent."""
+    errors = []
+    for label in labels:
+        for raw, window in ((f"raw0_{label}", f"t0_{label}"), (f"raw1_{label}", f"tb_{label}")):
+            errors.append(100 * abs(need(found, raw) - need(found, window)) / need(found, window))
+    return errors
+
+
+def reference_pin(found, labels):
+    """VREF's load at the start of each conversion and its largest change during one."""
+    return {"vref_load_ua_max": max(need(found, f"vref_load_ua_{label}") for label in labels),
+            "vref_change_na_max": max(need(found, f"vref_change_na_{label}") for label in labels)}
 
 
 def supply(found):
@@ -122,7 +139,8 @@ def precharge(found):
 
 def convert(found):
     """One conversion at the normal phase lengths."""
-    return {name: need(found, f"{name}_conv") for name in ("conv_time_ms", "iavg_ua", "t0", "tb")}
+    figures = {name: need(found, f"{name}_conv") for name in ("conv_time_ms", "iavg_ua", "t0", "tb")}
+    return figures | reference_pin(found, ["conv"])
 
 
 def figures(kind, text, waveforms):
@@ -135,7 +153,7 @@ def figures(kind, text, waveforms):
 
 def table(found, figures):
     """The reading table of a sweep: trip times, log ratio and trimmed error at each temperature."""
-    lines = ["  T (C)       t0 (s)       tB (s)     lnR   error (C)"]
+    lines = ["  T (C)           t0 (s)           tB (s)     lnR   error (C)"]
     for temp in SWEEP_TEMPS:
-        lines.append(f"{temp:7d} {found[f't0_{temp}c']:12.5e} {found[f'tb_{temp}c']:12.5e} {figures[f'lnr_{temp}c']:7.4f} {figures[f'err_{temp}c']:11.3f}")
+        lines.append(f"{temp:7d} {found[f't0_{temp}c']:16.9e} {found[f'tb_{temp}c']:16.9e} {figures[f'lnr_{temp}c']:7.4f} {figures[f'err_{temp}c']:11.3f}")
     return "\n".join(lines) + "\n"

@@ -1,10 +1,10 @@
 lumen-leak other current onto sense, against m1 with its gate at ground
 
 * sense with m1 removed: precharge switch off, both detectors, their bias
-xbias vref 0 vbias vbn vbp ll_bias
+xbias vref 0 vbias vh vl vbn ll_bias
 xpre vdda vdda sense ll_precharge
-xhi vref 0 sense vbn 0 trip_hi ll_trip
-xlo vref 0 sense vbn vbp trip_lo ll_trip
+xhi vdda 0 sense vh vbn trip_hi ll_trip
+xlo vdda 0 sense vl vbn trip_lo ll_trip
 xloadhi load_hi trip_hi vdd 0 sg13g2_buf_1
 xloadlo load_lo trip_lo vdd 0 sg13g2_buf_1
 
@@ -21,7 +21,7 @@ vvdd vdd_source 0 {vdd}
 rvdd vdd_source vdd 10
 rvdda vdd_source vdda 10
 vvref vref_source 0 {vref}
-rvref vref_source vref 200
+rvref vref_source vref 10k
 
 .control
 * results are kept in shell variables, because each op opens a new plot
@@ -29,7 +29,7 @@ set worst = 0
 foreach celsius 0 100
   option temp=$celsius
   set ratio = 0
-  foreach level 0.2 0.4 0.6
+  foreach level 0.1 0.2 0.3
     alter vsense dc=$level
     alter vm1 dc=$level
     op

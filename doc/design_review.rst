@@ -175,3 +175,163 @@ Second review of the plan
      - trip_raw is gated with the registered PCHG_N.
      - sweep counts trip_raw pulses over each conversion and the precharge after it
        (trip_raw_pulses row).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as a design review: its netlists, the decks and logs of a clean
+sign-off run, waveforms of the whole core, and sweeps with the benches changed in a copy. The
+figures in the failing cases are from those schematic runs of the first circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Both detectors ran from VREF, which carried 9 to 17 uA for a few ns at each trip. Through
+       2 kOhm in place of the benches' 200 Ohm the error after trim at ff reached 2.63 C, and
+       trip_raw gave three pulses at ff, 0 C. Through 20 kOhm the error reached 12 C.
+     - serious
+     - Detectors redesigned: their current comes from VDDA through a mirrored bias, and VREF
+       feeds only the two strings and gates. Every bench drives VREF through 10 kOhm with no
+       capacitor outside the macro.
+     - sweep, convert and supply print VREF's load and its largest change during a conversion
+       (vref_load_ua, vref_change_na); trip_raw_pulses.
+   * - F2
+     - The detector bias taps sat on the VBIAS string. At ff, 50 C VBIAS moved 0.29 mV at the
+       upper trip of the second discharge and 0.40 mV inside its window.
+     - serious
+     - VBIAS has a string of its own, which serves M1's gate alone. The levels and VBN come from
+       a second string.
+     - sweep prints the VBIAS excursion at each temperature (vbias_excursion_max_uv); the budget
+       of 20 uV stays open, see D3.
+   * - F3
+     - The two detectors worked at different operating points. On ramps at ff, 100 C the window
+       was 0.17% wider at the first discharge's slope and 1.35% narrower at the second's.
+     - serious
+     - One detector design for both levels, each input fed from a follower on its level tap.
+     - trip_pair bench, own row detector_window (0.3%); see D1 and D2 for what ramps miss.
+   * - F4
+     - The source-node regulator inside each detector was a feedback loop whose stability no run
+       showed.
+     - serious
+     - The redesigned detector has no feedback loop: the source node is an open-loop follower,
+       the bias a plain mirror, and the hysteresis a switch. No other block of the core has one.
+     - Locked row stability stays in ``signoff/pending`` with that reason.
+   * - F5
+     - ``timescale 1ns / 1ns`` rounded every edge through d_cosim to 1 ns, so trip_raw pulses were
+       0.4% short at tt, 100 C.
+     - minor
+     - Precision 1 ps.
+     - sweep prints raw_width_err_pct_max, trip_raw pulse widths against the trip windows.
+   * - F6
+     - The supply step source had its + node at the source side, so the cases step_down and
+       step_up were swapped.
+     - minor
+     - Node order reversed.
+     - supply bench, supply_step row.
+   * - F7
+     - The alter of the precharge switch's length in every deck erased its mismatch draw.
+     - minor
+     - The alter is written only in the weak case of the precharge bench.
+     - tests/test_pairs.py.
+   * - F8
+     - Trip times were printed to five digits, a tenth of the mismatch sigma at 100 C. Worse, each
+       window was the difference of two meas results, which keep seven significant digits, so
+       tB was rounded to 1 ns (0.5% at 100 C, tt).
+     - serious
+     - Each window is one trig and targ measure, printed at ten digits.
+     - Rerun of sweep, supply and convert.
+   * - F9
+     - The bench changed test_sel right after the first discharge's lower trip, so VBIAS settling
+       within one strobe period was never simulated.
+     - minor
+     - test_sel and the supply step change once the second precharge has begun.
+     - sweep and supply (the VBIAS excursion is measured against its value at release).
+   * - F10
+     - The design failures note claimed that convert and sweep agree on tB within 0.004% at tt,
+       0 C, but no run compared them.
+     - minor
+     - Note corrected.
+     - None.
+   * - F11
+     - Without a built controller, the sweep spun in ngspice for over 13 minutes.
+     - minor
+     - The runner stops at once with a message that names make rtl.
+     - tests/test_pairs.py.
+   * - F12
+     - Other current onto SENSE was 0.84% of M1's gate-at-ground current at ss, 0 C, mostly M1's
+       own gate-drain tunnelling at the first circuit's levels (V_H up to 0.71 V).
+     - serious
+     - The redesigned detector works at 0.15 to 0.30 V, which lowers the tunnelling.
+     - sense_other bench, other_current row.
+
+Review of the detector redesign
+-------------------------------
+
+The redesigned detector and strings were reviewed before they were drawn, by a reviewer who had
+no part in them and read only the specification, the plan and the changed blocks. The reviewer
+ran 50 schematic simulations of its own (single discharges of ll_core with VREF through 10 kOhm,
+and ramps on four detectors). Those runs used the first cut of the redesign (VL at 125 mV, half
+the present bias current), and their figures are quoted as found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The trip points move with the slope, and M1's current is not flat in its drain voltage
+       (DIBL, and V_L was only about 3.8 kT/q at 100 C). At ff, 100 C the trips sat at 259 and
+       91 mV in the first discharge and 219 and 58 mV in the second, and the detectors' error
+       in the ratio ln((1+e0)/(1+eB)) was 0.54% to 5.8% over the corners, against the 0.3%
+       budget.
+     - serious
+     - In part: V_L raised to 150 mV and the bias current doubled. A schematic study of the
+       input stage (a wider follower, the input current mirrored six times onto the trip node, a
+       switched pull-up for the hysteresis) brought the error at ff, 100 C from -4.3% to -3.1%
+       but was not adopted, because it changes the layout and was not yet reviewed. A resistive
+       trip-node load cut the slope shift to 2.3 mV but does not track the bias. The remaining
+       error is a smooth function of temperature, and error_trimmed holds it at every corner
+       (1.97 C at ff, extracted).
+     - core_sweep prints detector_error_pct at each temperature; error_trimmed. Open.
+   * - D2
+     - Ramps cannot see D1. On ramps at ff, 100 C the window changed by 0.39%, against 5.8% on
+       the real discharge, so a model fitted from ramps would miss most of the detectors' error.
+     - serious
+     - The detectors' share of the error is taken from core runs on the real discharge.
+     - core_sweep (detector_error_pct); the model's fit is not built yet.
+   * - D3
+     - VBIAS falls 0.61 to 0.64 mV below its settled value during the second discharge's window
+       at ff, 100 C, mostly through M1's drain overlap while SENSE falls from VDDA to V_H. The
+       tap recovers in 0.18 us, longer than the fall to V_H.
+     - serious
+     - None yet. A larger C_dec alone would need about 68 pF. A lower tap impedance costs string
+       current.
+     - sweep (vbias_excursion_max_uv). Open.
+   * - D4
+     - A 60 mV supply step moves the relative trip points by 0.98 mV on ramps at ss, 0 C, because
+       the bias current follows VDDA through the mirror's output conductance.
+     - minor
+     - None yet (a cascoded head source would remove it).
+     - supply bench, supply_step row.
+   * - D5
+     - The strings draw 1.61 uA at tt, 27 C, over the plan's 1.5 uA divider line, and the
+       detectors draw 0.74 uA with SENSE held high, so they are not idle in IDLE.
+     - minor
+     - Figures stated in the README. The 4 uA row holds.
+     - convert bench, supply_current row.
+   * - D6
+     - Comments kept the first circuit's conversion time (17.7 ms) and spoke of V_H as high.
+     - minor
+     - Comments updated.
+     - convert bench (conversion_time, mismatch_finishing).

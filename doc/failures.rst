@@ -14,19 +14,22 @@ stage node, which was reset after each trip only through one starve unit carryin
 cold corners, so it was still near 0.58 V when SENSE was released again.
 
 Fix: the detector was redesigned with a trip current about 500 times higher (lv starve device
-w=0.3u l=3u on a 0.3 V tap) and a regulated source node for the input pmos. In the convert bench
-tB then agrees with the sweep within 0.004% at tt, 0 C.
+w=0.3u l=3u on a 0.3 V tap) and a regulated source node for the input pmos. A comparison of tB
+between the convert and sweep benches at tt, 0 C was made on that design by hand and is not
+repeated by any current run. The detector has since been replaced (below), and its precharge
+recovery is exercised by every sweep and convert run, whose precharge lasts one strobe period.
 
-Detector delay difference
--------------------------
+Detectors at two operating points
+---------------------------------
 
-The two detector instances differ in their operating point, so their delays cancel only in part.
-In block runs of the first design, d_LO - d_HI reached -4.2% of the window at ff, 100 C and +5.1%
-at fs, 0 C on the fast slope of the second discharge. The redesign holds it within 0.13% at tt, ss,
-sf and fs, but not at ff, 100 C, where it is -2.25% on the fast slope and -0.49% on the slow one.
-Most of that difference follows temperature smoothly and is removed by the two-point trim: the
-sweep at ff reads within 1.12 C after trim. It stays an open item, because it is not small at the
-source and the model must carry it.
+In the second detector design the upper detector's input source node sat at VREF, while the
+lower one's was regulated only near its trip, and both ran from VREF. On ramps at ff, 100 C the
+window was 0.17% wider at the first discharge's slope and 1.35% narrower at the second's, and
+through a 2 kOhm VREF line the error after trim at ff reached 2.63 C. The detector was replaced by
+one design for both instances: the input source node is a thick-oxide follower from the level tap,
+fed from VDDA by a mirrored bias current, so both detectors work at one operating point and VREF
+feeds only the strings and gates. The trip_pair bench shows the window change between the two
+slopes at every corner (own row detector_window).
 
 Convergence at picoampere currents
 ----------------------------------
@@ -80,3 +83,67 @@ SENSE. With it counted, the sense_other bench gives 1.9% of M1's gate-at-ground 
 detector's lower levels and M1 at w=4.5u the figure is 0.84% at ss, 0 C and 0.61% at sf, where
 the off current of the precharge switch adds to it at 100 C (``signoff run``, schematic). The
 budget is not met, and the row stays open.
+
+Differential comparator too slow for the fast discharge
+--------------------------------------------------------
+
+A first replacement detector was a differential pair with a starved tail of about 150 nA. Its
+current can only be steered, so the overdrive needed grows with the slope. On a ramp of 7 V/us at
+tt it tripped 210 mV late and the lower detector reached ground first, so the window changed by 11%
+between the slopes (scratch ramp run). The follower-fed inverter stage replaced it, because its
+input current grows without limit with the overdrive.
+
+Shared VBN between the detectors
+--------------------------------
+
+With 150 fF on VBN the upper detector's trip kicked the shared bias tap, and at ff, 100 C the
+lower detector tripped about 0.5 ns later on the fast slope than on the slow one, a window change
+of 0.64% (scratch ramp runs of the detector pair). VBN now has 1.35 pF and the keeper's bias device
+a gate of 0.9 um2 in place of 3 um2, which gives 0.28% at ff, 100 C in trip_pair.
+
+Trip times rounded by meas
+--------------------------
+
+ngspice's meas keeps seven significant digits of the time it finds. The benches took each window
+as the difference of two absolute times of about 1 ms, so tB at 100 C was rounded to 1 ns, 0.5% of
+a 200 ns window. The sweep, supply, precharge and convert decks now measure each window as one
+trig and targ difference, which keeps seven significant digits of the window itself, and print it
+with print at ten digits.
+
+Analog configuration without the solver options
+-----------------------------------------------
+
+The first core_sweep run on the extracted core gave windows of exactly 390 us and 120 us and a
+negative tB at 20 C. signoff/ll_core.toml had no [spice] options, so ngspice ran with its default
+abstol of 1 pA against picoampere currents and stepped 120 us at a time over both trips. The
+configuration now sets the same options as the models configuration.
+
+Plots lost across analyses in a deck
+------------------------------------
+
+In trip_pair a vector made with let before a transient could not be read after it, because each
+analysis opens a new plot. Values that must outlive an analysis are kept in shell variables.
+
+Truncation tolerance and trip times
+-----------------------------------
+
+At the ss_bcs crossing core_sweep gave tB at 0 C of 60.07 us with the default trtol, 59.71 us with
+abstol=1e-16 and 63.01 us with trtol=1, tmax=1 us or chgtol=1e-17, so the default settings left a
+5% error in the fast window (scratch reruns of that case). Every configuration now sets trtol=1.
+
+KLU on the extracted core
+-------------------------
+
+KLU factors the extracted core three times as fast as Sparse, but in about half of the sweep
+cases it stopped on "timestep too small" at the release edge, and in some convert and precharge
+cases it ran on for the bench's 30-minute limit without an answer (E1 in the README). The 1 Ohm
+supply resistors and rshunt were tried and did not cure it. The benches use Sparse again.
+
+Other current at the lower levels
+---------------------------------
+
+The redesigned detector lowered the timed window to 0.15 to 0.30 V, which brought the other
+current at ss, 0 C from 0.84% to 0.21% of M1's gate-at-ground current, because M1's gate-drain
+tunnelling falls with the drain voltage. At sf, 100 C it rose from 0.61% to 0.78%, because the
+off current of the precharge switch grows with its drain-source voltage (sense_other, schematic
+leaves). The row stays open.

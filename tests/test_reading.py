@@ -15,7 +15,8 @@ def ideal_log(temps=reading.SWEEP_TEMPS, tb=1e-6):
     for temp in temps:
         lnr = IDEAL_GAIN / (temp + reading.ZERO_C)
         lines += [f"t0_{temp}c = {tb * math.exp(lnr):.12e}", f"tb_{temp}c = {tb:.12e}",
-                  f"vbias_excursion_{temp}c = 1e-5"]
+                  f"raw0_{temp}c = {tb * math.exp(lnr):.12e}", f"raw1_{temp}c = {tb:.12e}",
+                  f"vbias_excursion_{temp}c = 1e-5", f"vref_load_ua_{temp}c = 1.8", f"vref_change_na_{temp}c = 4"]
     return "\n".join(lines)
 
 
@@ -159,8 +160,31 @@ def test_precharge_shift():
 
 
 def test_convert_figures():
-    text = "conv_time_ms_conv = 21.5\niavg_ua_conv = 1.1\nt0_conv = 1e-2\ntb_conv = 2e-4"
+    text = ("conv_time_ms_conv = 21.5\niavg_ua_conv = 1.1\nt0_conv = 1e-2\ntb_conv = 2e-4\n"
+            "vref_load_ua_conv = 1.75\nvref_change_na_conv = 12")
     figures = reading.figures("convert", text, None)
-    assert figures == {"conv_time_ms": 21.5, "iavg_ua": 1.1, "t0": 1e-2, "tb": 2e-4}
+    assert figures == {"conv_time_ms": 21.5, "iavg_ua": 1.1, "t0": 1e-2, "tb": 2e-4,
+                       "vref_load_ua_max": 1.75, "vref_change_na_max": 12}
     with pytest.raises(reading.Missing):
         reading.figures("convert", text.replace("iavg_ua_conv", "iavg_conv"), None)
+
+
+def test_raw_width_error():
+    found = reading.values(ideal_log())
+    found["raw1_90c"] = found["tb_90c"] * 0.996
+    found["raw0_20c"] = found["t0_20c"] * 1.002
+    figures = reading.sweep(found, two_pulses)
+    assert figures["raw_width_err_pct_max"] == pytest.approx(0.4, rel=1e-6)
+    del found["raw0_50c"]
+    with pytest.raises(reading.Missing):
+        reading.sweep(found, two_pulses)
+
+
+def test_reference_pin_takes_the_largest_in_both_orders():
+    for first, second in ((3.0, 17.0), (17.0, 3.0)):
+        found = reading.values(ideal_log())
+        found["vref_change_na_0c"], found["vref_change_na_100c"] = first, second
+        found["vref_load_ua_0c"], found["vref_load_ua_100c"] = first / 10, second / 10
+        figures = reading.sweep(found, two_pulses)
+        assert figures["vref_change_na_max"] == 17.0
+        assert figures["vref_load_ua_max"] == pytest.approx(1.8)
