@@ -89,8 +89,9 @@ def sweep(found, waveforms):
     gain = gain_trim(lnr)
     figures["err1_abs_max_c"] = abs(worst([gain / lnr[temp] - ZERO_C - temp for temp in SWEEP_TEMPS]))
     figures["vbias_excursion_max_uv"] = 1e6 * max(abs(need(found, f"vbias_excursion_{temp}c")) for temp in SWEEP_TEMPS)
-    figures["raw_width_err_pct_max"] = max(raw_width_errors(found, [f"{temp}c" for temp in SWEEP_TEMPS]))
-    figures |= reference_pin(found, [f"{temp}c" for temp in SWEEP_TEMPS])
+    labels = [f"{temp}c" for temp in SWEEP_TEMPS]
+    figures["raw_width_err_pct_max"] = max(raw_width_errors(found, labels))
+    figures |= reference_pin(found, labels)
     pulses = [rises(waveforms(f"raw_{temp}c.txt")) for temp in SWEEP_TEMPS]
     figures |= {f"raw_pulses_{temp}c": count for temp, count in zip(SWEEP_TEMPS, pulses)}
     figures["raw_pulse_faults"] = sum(count != 2 for count in pulses)
