@@ -7,21 +7,21 @@
 xcore vdda 0 vref pchg_n sel trip_hi trip_lo ll_core
 xctrl vdd 0 rst_n test_mode start strobe test_sel pchg_n sel trip_hi trip_lo trip_raw busy done sdo ctrl_io
 
-* core supply of the tile and the reference rise together from 0 V in 10 us; the step source is
+* core supply of the tile and the reference, settled from the operating point; the step source is
 * moved by the tester between the discharges
-vsupply supply_source 0 pwl(0 0 10u {level})
+vsupply supply_source 0 {level}
 vstep supply_stepped supply_source 0
 rvdd supply_stepped vdd 1
 vvdda supply_stepped vdda_meter 0
 rvdda vdda_meter vdda 1
 cdecap supply_stepped 0 100p
-vvref vref_source 0 pwl(0 0 10u {vref})
+vvref vref_source 0 {vref}
 rvref vref_source vref 10k
 
 * tester pins: the strobe period is the normal precharge of 4096 clk
 vrst rst_source 0 pwl(0 0 15u 0 15.001u {level})
 rrst rst_source rst_n 1k
-vtest test_source 0 pwl(0 0 10u {level})
+vtest test_source 0 {level}
 rtest test_source test_mode 1k
 vstart start_source 0 pwl(0 0 18u 0 18.001u {level} 22u {level} 22.001u 0)
 rstart start_source start 1k
@@ -44,11 +44,13 @@ let tmax = 10u
 
 * the tester holds the strobe low from each release to the lower trip, then steps on;
 * once the second precharge has begun it selects vbias and, in the step cases, moves the supply
+* The held strobe gets a 1 s period, because a pulse of zero height still sets breakpoints at
+* every edge (four in five timepoints of a conversion at ss, 0 C).
 stop when v(pchg_n) > 0.75
 tran 1n 200m 0 $&tmax
 delete all
 let high = v(supply_source)[length(v(supply_source))-1]
-alter @vstrobe[pulse] = [ 0 0 20e-6 1e-9 1e-9 8.192e-6 16.384e-6 ]
+alter @vstrobe[pulse] = [ 0 0 20e-6 1e-9 1e-9 8.192e-6 1 ]
 stop when v(trip_raw) > 0.75
 resume
 delete all
@@ -64,7 +66,7 @@ alter vstep dc=@STEP@
 stop when v(pchg_n) > 0.75
 resume
 delete all
-alter @vstrobe[pulse] = [ 0 0 20e-6 1e-9 1e-9 8.192e-6 16.384e-6 ]
+alter @vstrobe[pulse] = [ 0 0 20e-6 1e-9 1e-9 8.192e-6 1 ]
 stop when v(trip_raw) > 0.75
 resume
 delete all

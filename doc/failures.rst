@@ -147,3 +147,18 @@ current at ss, 0 C from 0.84% to 0.21% of M1's gate-at-ground current, because M
 tunnelling falls with the drain voltage. At sf, 100 C it rose from 0.61% to 0.78%, because the
 off current of the precharge switch grows with its drain-source voltage (sense_other, schematic
 leaves). The row stays open.
+
+Bench time on the extracted core
+--------------------------------
+
+CI took 64 minutes with every sweep, convert and supply case on the extracted core. Three causes
+were found in scratch runs with ngspice's rusage (tt, 0 C and 100 C sweep cases, ss, 0 C convert
+case). Sparse spent two thirds of each case factoring, about 1.5 ms a factorisation. That cost
+follows the coupling capacitors between the resistor strings and the other nets (with those
+coupling capacitors taken to ground in a scratch copy it fell thirty-fold). It moved erratically
+with which couplings were kept, so no layout change was made for it. The held strobe still set a
+breakpoint at each edge of its zero-height pulse, which gave 4 in 5 timepoints of the ss, 0 C
+conversion (270 s, 108 s without). Kit buffers on the tester pins added about 120 timepoints an
+edge and loaded nothing of the core (75 s, 41 s without, tt, 100 C, the same t0 and tB within
+2e-5). The held strobe now has a 1 s period, the tester pins and the busy, done and sdo outputs
+go through the bridges alone, and the supplies start from the operating point.
