@@ -1,5 +1,6 @@
 """Runs test-mode conversions, one ngspice deck a case, and prints the trip times and the readings."""
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -74,21 +75,25 @@ def run(kind, folder):
     controller.symlink_to(built)
     fragment = (ROOT / "benches" / "ctrl_io.sp").read_text().replace("$ROOT/build/rtl/ll_ctrl.vvp", "./controller.vvp")
     (folder / "ctrl_io.sp").write_text(fragment)
-    text = ""
-    for label, celsius, level, step, switch_length in cases(kind):
-        for attempt, options in enumerate(RETRY_OPTIONS):
-            path = folder / f"case_{label}{'_retry' * bool(attempt)}{attempt or ''}.sp"
-            path.write_text(deck(label, celsius, level, step, switch_length, options))
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-            log = done.stdout + done.stderr
-            path.with_suffix(".log").write_text(log)
-            found = FAILURE.search(log)
-            if not (done.returncode or found):
-                break
-            if not found or "Timestep too small" not in found[0] or attempt == len(RETRY_OPTIONS) - 1:
-                raise reading.Missing(f"case {label}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {path.with_suffix('.log')}")
-        text += f"retries_{label} = {attempt}\n"
-        text += "\n".join(line for line in log.splitlines() if line.startswith(("t0_", "tb_", "raw0_", "raw1_", "vbias_excursion_", "vref_load_ua_", "vref_change_na_", "conv_time_ms_", "iavg_ua_"))) + "\n"
+    # the cases are independent decks, so they run side by side; the text keeps the cases' order
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(cases(kind))) as pool:
+        return "".join(pool.map(lambda case: run_case(folder, *case), cases(kind)))
+
+
+def run_case(folder, label, celsius, level, step, switch_length):
+    for attempt, options in enumerate(RETRY_OPTIONS):
+        path = folder / f"case_{label}{'_retry' * bool(attempt)}{attempt or ''}.sp"
+        path.write_text(deck(label, celsius, level, step, switch_length, options))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        path.with_suffix(".log").write_text(log)
+        found = FAILURE.search(log)
+        if not (done.returncode or found):
+            break
+        if not found or "Timestep too small" not in found[0] or attempt == len(RETRY_OPTIONS) - 1:
+            raise reading.Missing(f"case {label}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {path.with_suffix('.log')}")
+    text = f"retries_{label} = {attempt}\n"
+    text += "\n".join(line for line in log.splitlines() if line.startswith(("t0_", "tb_", "raw0_", "raw1_", "vbias_excursion_", "vref_load_ua_", "vref_change_na_", "conv_time_ms_", "iavg_ua_"))) + "\n"
     return text
 
 
