@@ -7,21 +7,21 @@
 xcore vdda 0 vref pchg_n sel trip_hi trip_lo ll_core
 xctrl vdd 0 rst_n test_mode start strobe test_sel pchg_n sel trip_hi trip_lo trip_raw busy done sdo ctrl_io
 
-* core supply of the tile and the reference, settled from the operating point; the step source is
+* core supply of the tile and the reference rise together from 0 V in 10 us; the step source is
 * moved by the tester between the discharges
-vsupply supply_source 0 {level}
+vsupply supply_source 0 pwl(0 0 10u {level})
 vstep supply_stepped supply_source 0
 rvdd supply_stepped vdd 1
 vvdda supply_stepped vdda_meter 0
 rvdda vdda_meter vdda 1
 cdecap supply_stepped 0 100p
-vvref vref_source 0 {vref}
+vvref vref_source 0 pwl(0 0 10u {vref})
 rvref vref_source vref 10k
 
 * tester pins: the strobe period is the normal precharge of 4096 clk
 vrst rst_source 0 pwl(0 0 15u 0 15.001u {level})
 rrst rst_source rst_n 1k
-vtest test_source 0 {level}
+vtest test_source 0 pwl(0 0 10u {level})
 rtest test_source test_mode 1k
 vstart start_source 0 pwl(0 0 18u 0 18.001u {level} 22u {level} 22.001u 0)
 rstart start_source start 1k

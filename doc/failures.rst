@@ -161,4 +161,9 @@ breakpoint at each edge of its zero-height pulse, which gave 4 in 5 timepoints o
 conversion (270 s, 108 s without). Kit buffers on the tester pins added about 120 timepoints an
 edge and loaded nothing of the core (75 s, 41 s without, tt, 100 C, the same t0 and tB within
 2e-5). The held strobe now has a 1 s period, the tester pins and the busy, done and sdo outputs
-go through the bridges alone, and the supplies start from the operating point.
+go through the bridges alone, and a bench runs its cases side by side.
+
+Starting the supplies from the operating point in place of the 10 us ramp saved another 11% in
+the scratch case, but on the schematic at tt, 90 C it stopped on "timestep too small" in a string
+resistor after the last trip, with every retry setting. The ramp was put back, and that case
+then passes with the same t0 and tB.
