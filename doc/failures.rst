@@ -136,8 +136,9 @@ KLU on the extracted core
 
 KLU factors the extracted core three times as fast as Sparse, but in about half of the sweep
 cases it stopped on "timestep too small" at the release edge, and in some convert and precharge
-cases it ran on for the bench's 30-minute limit without an answer (E1 in the README). The 1 Ohm
-supply resistors and rshunt were tried and did not cure it. The benches use Sparse again.
+cases it ran on for the bench's 30-minute limit without an answer (a whole run of
+signoff/lumen_leak.toml with KLU first, 129 minutes on 5 cores). The 1 Ohm supply resistors and
+rshunt were tried and did not cure it. The benches use Sparse again.
 
 Other current at the lower levels
 ---------------------------------
@@ -166,4 +167,5 @@ go through the bridges alone, and a bench runs its cases side by side.
 Starting the supplies from the operating point in place of the 10 us ramp saved another 11% in
 the scratch case, but on the schematic at tt, 90 C it stopped on "timestep too small" in a string
 resistor after the last trip, with every retry setting. The ramp was put back, and that case
-then passes with the same t0 and tB.
+then passes with the same t0 and tB. With these changes CI takes 41.5 minutes (C2 in the README),
+above the 30 minutes aimed at.

@@ -37,64 +37,70 @@ VBN, and VREF feeds only the strings and gates.
 
 ## Results
 
-Every figure below comes from the extracted layout of ll_core unless its row says schematic, and
-was simulated in ngspice by the run named in the last column. `make test` runs `signoff run` on
-both configurations, which makes all of them again. Rows that are not met, and parts that are not
-built, are listed in `signoff/pending`.
-
-Runs, each with `signoff run` on the extracted core unless named schematic:
+Every figure below was simulated in ngspice by the run named in its row. The column "Extracted"
+comes from the extracted layout of ll_core, and the column "Schematic" from the same benches on the
+schematic of ll_core. The block benches (rows marked "block") run on the schematic leaves in every
+run. `make test` runs `signoff run` on both configurations, which makes the extracted figures
+again. Rows that are not met, and parts that are not built, are listed in `signoff/pending`.
 
 | Run | Command |
 |---|---|
-| E1 | `signoff run signoff/lumen_leak.toml` (sweep, convert, supply, mismatch, block benches, fault) |
-| E2 | `signoff run signoff/ll_core.toml` (DRC, LVS, extraction, core_sweep, layout fault) |
+| C2 | `.ci/run` on a clean clone of commit daa7c86 with an empty HOME, which runs `signoff run` on signoff/ll_core.toml and signoff/lumen_leak.toml |
+| S1 | `signoff sim signoff/lumen_leak.toml sweep convert supply --schematic`, the same benches, corners and 30 mismatch samples on the schematic of ll_core, at the same commit |
 | X1 | `make crossings` (doc/crossings.rst) |
 
-| Row of the specification | Limit | Figure | Run |
+signoff's own tables (build/signoff/NAME/spec/table.md) print "met on the schematic" for the rows
+of signoff/lumen_leak.toml, and its notes name the kit buffers of the benches as simulated from
+their SPICE netlists. The ll_core in those runs is the extraction (cells.spice in each run folder).
+
+| Row of the specification | Limit | Extracted (C2) | Schematic (S1) |
 |---|---|---|---|
-| Log ratio falls at each temperature step, typical (function_typical) | at least 0.02 | 0.087 | E1 |
-| The same at every corner (function_corners) | at least 0.02 | 0.087 (tt) to 0.092 (ff) | E1 |
-| The extracted core alone, tt, ss, ff (function_drawn) | at least 0.02 | 0.087 (tt) to 0.092 (ff) | E2 |
-| Error after trim at 20 and 90 C, 0 to 100 C (error_trimmed) | within 2.0 C | 1.97 C at ff; 0.68 C to 1.97 C over the corners | E1 |
-| Mismatch, mean and 3 sigma, 1.08 V, 30 samples, 0 C | within 2.5 C | 0.90 to 1.62 C | E1 |
-| The same at 50 C | within 2.5 C | -1.49 to -0.76 C | E1 |
-| The same at 75 C | within 2.5 C | -1.15 to -0.57 C | E1 |
-| The same at 100 C | within 2.5 C | 0.58 to 1.20 C | E1 |
-| Shift of the reading over 1.08 to 1.32 V, 50 C (supply_shift) | at most 1.5 C | 0.091 C at fs | E1 |
-| Conversion time, ss, 0 C, 1.08 V (conversion_time) | at most 30 ms | 18.9 ms | E1 |
-| Mismatch samples finishing both discharges (mismatch_finishing) | at most 30 ms | not measured in E1: three samples ran past the bench's 30-minute limit with a solver setting since removed | E1 |
-| Analog supply current, tt, 27 C (supply_current) | at most 4 uA | 2.95 uA | E1 |
+| Log ratio falls at each temperature step, typical (function_typical) | at least 0.02 | 0.0871 | 0.0869 |
+| The same at every corner (function_corners) | at least 0.02 | 0.0871 (tt) to 0.0918 (ff) | 0.0862 (sf) to 0.0920 |
+| The extracted core alone, tt, ss, ff (function_drawn) | at least 0.02 | 0.0871, 0.0881, 0.0917 | |
+| Error after trim at 20 and 90 C, 0 to 100 C (error_trimmed) | within 2.0 C | 1.97 C at ff; 0.68 C at best | 2.03 C at ff (missed); 0.65 C at best |
+| Mismatch, mean and 3 sigma, 1.08 V, 30 samples, 0 C | within 2.5 C | 0.90 to 1.61 C | 0.90 to 1.38 C |
+| The same at 50 C | within 2.5 C | -1.48 to -0.76 C | -1.26 to -0.76 C |
+| The same at 75 C | within 2.5 C | -1.15 to -0.57 C | -1.02 to -0.59 C |
+| The same at 100 C | within 2.5 C | 0.58 to 1.20 C | 0.61 to 1.13 C |
+| Shift of the reading over 1.08 to 1.32 V, 50 C (supply_shift) | at most 1.5 C | 0.094 C at fs | 0.054 C at fs |
+| Conversion time, ss, 0 C, 1.08 V (conversion_time) | at most 30 ms | 18.9 ms | 18.3 ms |
+| Slowest of 30 mismatch samples, ss, 0 C (mismatch_finishing) | at most 30 ms | 28.1 ms | 24.3 ms |
+| Analog supply current, tt, 27 C (supply_current) | at most 4 uA | 2.95 uA | 2.95 uA |
 | Stability of the core's feedback loops (stability) | at least 45 deg | no loop in the design, open | |
 | Model against transistors (model_agreement) | within 0.5 C | not built | |
-| Stretch: error after a gain trim at 50 C (error_one_point) | within 3 C | 5.58 C at ff (missed); 1.15 C at best | E1 |
+| Stretch: error after a gain trim at 50 C (error_one_point) | within 3 C | 5.59 C at ff (missed); 1.15 C at best | 5.75 C at ff (missed) |
 | Stretch: quantisation step at 100 C (quantisation) | at most 0.5 C | not built | |
 
-The project's own rows:
+The project's own rows, all from C2:
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| Other current onto SENSE over M1's gate-at-ground current (other_current), schematic | at most 0.3% | 0.78% at sf (missed); 0.07% at best | E1 |
-| Inversion coefficient of M1 at V_BIAS (inversion_coefficient), schematic | at most 0.05 | 0.022 at ff | E1 |
-| trip_raw pulses other than one a discharge (trip_raw_pulses) | 0 | 0 | E1 |
-| lnR change with a four times weaker precharge switch (precharge_switch), schematic | at most 0.1% | not measured in E1 (time-out, see above) | E1 |
-| Reading shift for a 60 mV supply step between the discharges (supply_step) | at most 1.5 C | 0.22 C at sf | E1 |
-| Detector window change between the two slopes on ramps (detector_window), schematic | at most 0.3% | 0.24% at tt | E1 |
-
-Other figures of the same runs, all extracted:
-
-| Quantity | Figure | Run |
+| Row | Limit | Figure |
 |---|---|---|
-| Core area (ll_core.area_um2) | 9445 um2 | E2 |
-| Wiring capacitance of SENSE | 6.6 fF, 5.5 fF of it to VSS; 0.008 fF to PCHG_N, none to SEL or the trip outputs | E2 |
-| VREF's DC load at the start of a conversion, tt, 27 C | 1.61 uA | E1 (convert) |
-| Largest change of VREF's pin current during a conversion | 28.7 nA at tt, 27 C; 53 nA at ff (budget 20 nA, open) | E1 (convert, sweep) |
-| VBIAS excursion in the second discharge's window | 624 uV at ff, 100 C (budget 20 uV, open) | E1 (sweep) |
-| Detectors' share of the ratio error on the real discharge | 1.8% (ss) to 4.7% (ff) at 100 C (budget 0.3%, open) | E2 (core_sweep) |
-| tB at 100 C | 181 ns tt, 47 ns ff, 917 ns ss, 395 ns sf, 93 ns fs | E1 (sweep) |
+| Other current onto SENSE over M1's gate-at-ground current (other_current), block | at most 0.3% | 0.78% at sf (missed); 0.07% at best |
+| Inversion coefficient of M1 at V_BIAS (inversion_coefficient), block | at most 0.05 | 0.022 at ff |
+| trip_raw pulses other than one a discharge (trip_raw_pulses), extracted | 0 | 0 (S1: 0) |
+| lnR change with a four times weaker precharge switch (precharge_switch), block | at most 0.1% | 0.034% at tt |
+| Reading shift for a 60 mV supply step between the discharges (supply_step), extracted | at most 1.5 C | 0.22 C at sf (S1: 0.23 C) |
+| Detector window change between the two slopes on ramps (detector_window), block | at most 0.3% | 0.24% at tt |
 
-lnR is 3.97 at 0 C and 2.91 at 100 C at tt (E1). The whole of E1 took 129 minutes on 5 cores, with
-a first solver attempt (KLU) that has since been removed because it ran on without end in some
-cases, so its time is no estimate of CI's.
+Other figures of C2, all extracted:
+
+| Quantity | Figure |
+|---|---|
+| Core area (ll_core.area_um2) | 9445 um2 |
+| Wiring capacitance of SENSE | 6.6 fF, 5.5 fF of it to VSS; 0.008 fF to PCHG_N, none to SEL or the trip outputs |
+| VREF's DC load at the start of a conversion, tt, 27 C (convert) | 1.61 uA; 1.22 uA (ss, 0 C) to 2.52 uA (ff, 100 C) over the sweep |
+| Largest change of VREF's pin current during a conversion | 28.3 nA at tt, 27 C (convert); 52.8 nA at ff (sweep); budget 20 nA, open |
+| VBIAS excursion in the second discharge's window (sweep) | 624 uV at ff, 100 C; budget 20 uV, open |
+| Detectors' share of the ratio error on the real discharge (core_sweep) | 1.8% (ss) to 4.7% (ff) at 100 C; budget 0.3%, open |
+| tB at 100 C (sweep) | 181 ns tt, 47 ns ff, 917 ns ss, 395 ns sf, 93 ns fs |
+| lnR at 0 and 100 C, tt (sweep) | 3.97 and 2.91 |
+
+C2 took 41.5 minutes on this machine's 8 cores: 2.9 minutes for the install, the build, the unit tests and
+signoff/ll_core.toml, 37.5 minutes for the rows of signoff/lumen_leak.toml, and 1.1 minutes for its
+fault. That is above the 30 minutes aimed at, because each conversion deck of the extracted core
+takes 40 to 110 s and the mismatch rows alone need 210 of them (doc/failures.rst, "Bench time on
+the extracted core").
 
 ## Use
 
