@@ -37,11 +37,12 @@ VBN, and VREF feeds only the strings and gates.
 
 ## Results
 
-Every figure below was simulated in ngspice by the run named in its row. The column "Extracted"
-comes from the extracted layout of ll_core, and the column "Schematic" from the same benches on the
-schematic of ll_core. The block benches (rows marked "block") run on the schematic leaves in every
-run. `make test` runs `signoff run` on both configurations, which makes the extracted figures
-again. Rows that are not met, and parts that are not built, are listed in `signoff/pending`.
+Every figure below was simulated in ngspice by the run that its column or table names. The column
+"Extracted" comes from the extracted layout of ll_core, and the column "Schematic" from the same
+benches on the schematic of ll_core. The block benches (rows marked "block") run on the schematic
+leaves in every run. `make test` runs `signoff run` on both configurations, which makes the
+extracted figures again. Rows that are not met, and parts that are not built, are listed in
+`signoff/pending`.
 
 | Run | Command |
 |---|---|
