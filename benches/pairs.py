@@ -76,8 +76,9 @@ def run(kind, folder):
     fragment = (ROOT / "benches" / "ctrl_io.sp").read_text().replace("$ROOT/build/rtl/ll_ctrl.vvp", "./controller.vvp")
     (folder / "ctrl_io.sp").write_text(fragment)
     # the cases are independent decks, so they run side by side; the text keeps the cases' order
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(cases(kind))) as pool:
-        return "".join(pool.map(lambda case: run_case(folder, *case), cases(kind)))
+    todo = cases(kind)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(todo)) as pool:
+        return "".join(pool.map(lambda case: run_case(folder, *case), todo))
 
 
 def run_case(folder, label, celsius, level, step, switch_length):
