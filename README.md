@@ -97,11 +97,11 @@ Other figures of C2, all extracted:
 | tB at 100 C (sweep) | 181 ns tt, 47 ns ff, 917 ns ss, 395 ns sf, 93 ns fs |
 | lnR at 0 and 100 C, tt (sweep) | 3.97 and 2.91 |
 
-C2 took 41.5 minutes on this machine's 8 cores: 2.9 minutes for the install, the build, the unit tests and
-signoff/ll_core.toml, 37.5 minutes for the rows of signoff/lumen_leak.toml, and 1.1 minutes for its
-fault. That is above the 30 minutes aimed at, because each conversion deck of the extracted core
-takes 40 to 110 s and the mismatch rows alone need 210 of them (doc/failures.rst, "Bench time on
-the extracted core").
+C2 took 41.5 minutes on this machine's 8 cores: 2.9 minutes for the install, the build, the unit
+tests and signoff/ll_core.toml, 37.5 minutes for the rows of signoff/lumen_leak.toml, and 1.1
+minutes for its fault. That is above the 30 minutes aimed at, because each conversion deck of the
+extracted core takes 40 to 110 s and the mismatch rows alone need 210 of them (doc/failures.rst,
+"Bench time on the extracted core").
 
 ## Use
 
