@@ -47,7 +47,10 @@ let tmax = 10u
 * The held strobe gets a 1 s period, because a pulse of zero height still sets breakpoints at
 * every edge (four in five timepoints of a conversion at ss, 0 C).
 stop when v(pchg_n) > 0.75
-tran 1n 200m 0 $&tmax
+* Every source starts at 0 V, so the all-zero state at t = 0 is the operating point. uic skips the
+* op, whose matrix has no capacitors, so Sparse orders the extracted core for the transient (four
+* times as fast at tt, 0 C).
+tran 1n 200m 0 $&tmax uic
 delete all
 let high = v(supply_source)[length(v(supply_source))-1]
 alter @vstrobe[pulse] = [ 0 0 20e-6 1e-9 1e-9 8.192e-6 1 ]

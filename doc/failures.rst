@@ -169,3 +169,13 @@ the scratch case, but on the schematic at tt, 90 C it stopped on "timestep too s
 resistor after the last trip, with every retry setting. The ramp was put back, and that case
 then passes with the same t0 and tB. With these changes CI takes 41.5 minutes (C2 in the README),
 above the 30 minutes aimed at.
+
+The erratic factoring cost was the pivot order. Sparse chooses it at the first factorisation,
+which is the operating point, where the capacitors are open and the coupling capacitors carry no
+value. The order then suits the DC matrix and fills in badly once the transient stamps the
+couplings. Every source of the conversion bench starts at 0 V, so the all-zero state at t = 0 is
+its operating point, and the transient now starts with uic. Sparse then orders the matrix with the
+capacitors in it. In the scratch case (tt, 0 C sweep) the factoring time fell from 36.7 s to 2.1 s
+and the case from 56 s to 14 s, and t0 and tB moved by less than 2e-6. Rerun with uic (`signoff
+sim` of sweep at tt and ff, convert at ss with 30 samples, precharge at tt), the figures compared agreed
+with C2 to its printed digits (err_abs_max_c 1.97362 at ff, mismatch_finishing 28.1077 ms).
