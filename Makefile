@@ -6,15 +6,25 @@ KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sweep unit test layout layout-plot crossings clean
+.PHONY: all rtl logic spread sweep unit test layout layout-plot crossings flow clean
 
 all: rtl layout
 
+# the controller alone, for the ngspice benches; the model is the logic bench's
+CONTROLLER_RTL := rtl/ll_ctrl.sv rtl/ll_delay_line.sv rtl/ll_log2_table.sv
+
 rtl: build/rtl/ll_ctrl.vvp
 
-build/rtl/ll_ctrl.vvp: rtl/ll_ctrl.sv
+build/rtl/ll_ctrl.vvp: $(CONTROLLER_RTL)
 	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s ll_ctrl -o $@ $<
+	$(IVERILOG) -g2012 -Wall -s ll_ctrl -o $@ $(CONTROLLER_RTL)
+
+rtl/ll_log2_table.sv: rtl/ll_log2_table.py
+	$(PYTHON) $<
+
+# the controller's testbench around the model, as signoff runs it
+logic:
+	$(PYTHON) benches/logic.py
 
 # the analog core's layout, drawn with the kit's PCells
 layout: build/gds/ll_core.gds
@@ -40,6 +50,23 @@ CROSSINGS := ss_cold,ff_hot_low,ff_wcs,ss_bcs
 crossings: rtl layout
 	for bench in core_sweep trip_pair sense_other m1_ic; do \
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; done
+
+# calibration spread at tt: parts trimmed from one and from 16 conversions with the model's shot noise
+spread:
+	SIGNOFF_DIR=build/spread $(PYTHON) benches/logic.py --spread tests/cases/model_params/tt.txt
+
+# the controller through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) benches/flow.py --work build/flow
+
+# the real-number model's parameter sets, one a corner, from the model bench's block runs and fit
+MODEL_CORNERS := tt ss ff sf fs
+.PHONY: model-params
+model-params: layout
+	mkdir -p tests/cases/model_params
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim signoff/lumen_leak.toml model --corner $$corner --out build/model_params/$$corner || exit 1; \
+	    cp build/model_params/$$corner/spec/model/$$corner/model_params.txt tests/cases/model_params/$$corner.txt || exit 1; done
 
 # sign-off of every configuration, then the list of what is still open
 test: rtl layout unit
