@@ -8,16 +8,17 @@ xbuf_sel sel sel_in vdd 0 sg13g2_buf_2
 xload_hi load_hi trip_hi vdd 0 sg13g2_buf_1
 xload_lo load_lo trip_lo vdd 0 sg13g2_buf_1
 
-vvdd vdd 0 {vdd}
+* supplies, reference and gate level rise from 0 V in 10 us, so the all-zero state is the operating point
+vvdd vdd 0 pwl(0 0 10u {vdd})
 vvdda vdd vdda 0
-vvref vref_source 0 {vref}
+vvref vref_source 0 pwl(0 0 10u {vref})
 rvref vref_source vref 10k
 
 * release after one precharge of 4096 clk; sel is switched between the runs
 .param gate_level=0
 vpchg pchg_source 0 pulse(0 {vdd} @RELEASE@ 1n 1n 1 2)
 rpchg pchg_source pchg_n_in 1k
-vsel sel_source 0 {gate_level*vdd}
+vsel sel_source 0 pwl(0 0 10u {gate_level*vdd})
 rsel sel_source sel_in 1k
 
 .control
@@ -30,7 +31,8 @@ foreach level 0 1
   reset
   option temp=@CELSIUS@ gmin=1e-15
   stop when v(trip_lo) > 0.5
-  tran 1n 100m 0 10u
+  * uic skips the op, whose matrix has no capacitors, so Sparse orders the extracted core for the transient
+  tran 1n 100m 0 10u uic
   meas tran window{$level} trig v(trip_hi) val=0.5 rise=1 td=@RELEASE@ targ v(trip_lo) val=0.5 rise=1 td=@RELEASE@
   meas tran finish{$level} when v(trip_lo)=0.5 rise=1 td=@RELEASE@
   print window{$level} finish{$level}
