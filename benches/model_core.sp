@@ -30,9 +30,14 @@ foreach level 0 1
   alterparam gate_level = $level
   reset
   option temp=@CELSIUS@ gmin=1e-15
-  stop when v(trip_lo) > 0.5
-  * uic skips the op, whose matrix has no capacitors, so Sparse orders the extracted core for the transient
+  * uic skips the op, whose matrix has no capacitors, so Sparse orders the extracted core for the transient;
+  * the lower trip is watched only from the release, because it rises for a moment while the supply ramps
+  stop when v(pchg_n) > 0.75
   tran 1n 100m 0 10u uic
+  delete all
+  stop when v(trip_lo) > 0.5
+  resume
+  delete all
   meas tran window{$level} trig v(trip_hi) val=0.5 rise=1 td=@RELEASE@ targ v(trip_lo) val=0.5 rise=1 td=@RELEASE@
   meas tran finish{$level} when v(trip_lo)=0.5 rise=1 td=@RELEASE@
   print window{$level} finish{$level}
