@@ -44,10 +44,20 @@ module ll_ctrl (
         ENCODE = 3'd5
     } phase_t;
 
-    function automatic logic [TAP_BITS-1:0] ones(input logic [TAPS:1] bits);
-        ones = '0;
-        for (int i = 1; i <= TAPS; i++)
-            ones = ones + TAP_BITS'(bits[i]);
+    // the tap count takes two clk: the ones of each group of seven taps, then their sum
+    localparam int GROUP_TAPS       = 7;
+    localparam int GROUPS           = TAPS / GROUP_TAPS;
+
+    function automatic logic [2:0] group_ones(input logic [GROUP_TAPS-1:0] bits);
+        group_ones = '0;
+        for (int i = 0; i < GROUP_TAPS; i++)
+            group_ones = group_ones + 3'(bits[i]);
+    endfunction
+
+    function automatic logic [TAP_BITS-1:0] group_sum(input logic [3*GROUPS-1:0] counts);
+        group_sum = '0;
+        for (int g = 0; g < GROUPS; g++)
+            group_sum = group_sum + TAP_BITS'(counts[3*g +: 3]);
     endfunction
 
     phase_t                     phase;
@@ -69,6 +79,10 @@ module ll_ctrl (
     logic                       sel_normal;
     logic                       probe;
     logic [TAPS:1]              tap_sample;
+    logic [3*GROUPS-1:0]        group_counts;
+    logic                       count_full;
+    logic                       timer_full;
+    logic signed [CODE_BITS:0]  difference_held;
     logic [TAP_BITS-1:0]        period_taps;
     logic [TAP_BITS-1:0]        tap_select;
     logic [TAPS:0]              taps;
@@ -126,10 +140,10 @@ module ll_ctrl (
     assign last_repeat   = test_mode || ((discharges + 7'd1 == 7'd1 << octaves)
                                          && (count >= COUNT_BITS'(REPEAT_COUNT) || octaves == 3'(REPEAT_OCTAVES)));
     assign phase_end     = discharge_end && last_repeat;
-    assign timed_out     = discharging && !test_mode && ((&count) || (&timer));
+    assign timed_out     = discharging && !test_mode && (count_full || timer_full);
     assign precharge_end = precharging && (test_mode || timer == COUNT_BITS'(PRECHARGE_CLOCKS - 1));
     assign recharge_end  = discharging && !released && recharge_timer == 8'(RECHARGE_CLOCKS - 1);
-    assign encode_end    = (phase == ENCODE) && timer == COUNT_BITS'(ENCODE_CLOCK + 1);
+    assign encode_end    = (phase == ENCODE) && timer == COUNT_BITS'(ENCODE_CLOCK + 2);
 
     // phase sequence
     always_comb begin
@@ -162,6 +176,7 @@ module ll_ctrl (
             discharges     <= '0;
             probe          <= 1'b0;
             tap_sample     <= '0;
+            group_counts   <= '0;
             period_taps    <= '0;
             tap_select     <= '0;
         end else begin
@@ -205,7 +220,10 @@ module ll_ctrl (
             if (!test_mode && phase == PRE0 && timer == COUNT_BITS'(PROBE_CLOCK + 1))
                 tap_sample <= taps[TAPS:1];
             if (!test_mode && phase == PRE0 && timer == COUNT_BITS'(PROBE_CLOCK + 2))
-                period_taps <= ones(tap_sample);
+                for (int g = 0; g < GROUPS; g++)
+                    group_counts[3*g +: 3] <= group_ones(tap_sample[g*GROUP_TAPS+1 +: GROUP_TAPS]);
+            if (!test_mode && phase == PRE0 && timer == COUNT_BITS'(PROBE_CLOCK + 3))
+                period_taps <= group_sum(group_counts);
 
             if (!released)
                 tap_select <= dither_product[TAP_BITS+5:6];
@@ -225,6 +243,9 @@ module ll_ctrl (
             code_b   <= '0;
             code     <= '0;
             overflow <= 1'b0;
+            count_full      <= 1'b0;
+            timer_full      <= 1'b0;
+            difference_held <= '0;
         end else begin
             if (phase == IDLE) begin
                 if (start) begin
@@ -255,17 +276,25 @@ module ll_ctrl (
                     code_b <= phase_code_now;
             end
 
+            // the ends of the counter and of the phase timer are registered, so their wide AND
+            // gates leave the phase logic's path; overflow and a time-out follow one clk later
+            count_full <= &count;
+            timer_full <= &timer;
+
             if (phase == IDLE && start)
                 overflow <= 1'b0;
-            else if (discharging && ((&count) || (!test_mode && (&timer))))
+            else if (discharging && (count_full || (!test_mode && timer_full)))
                 overflow <= 1'b1;
+
+            if (phase == ENCODE && timer == COUNT_BITS'(ENCODE_CLOCK + 1))
+                difference_held <= difference;
 
             // a reading below zero (tB longer than t0) cannot come from a working core, so it
             // is held at zero
             if (timed_out)
                 code <= '1;
             else if (encode_end)
-                code <= difference[CODE_BITS] ? '0 : difference[13:0];
+                code <= difference_held[CODE_BITS] ? '0 : difference_held[13:0];
         end
     end
 

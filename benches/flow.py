@@ -1,0 +1,224 @@
+"""Takes ll_ctrl through the stock OpenROAD flow, then times the routed design at the slow and fast corners."""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "flow" / "config.mk"
+SDC = ROOT / "flow" / "ll_ctrl.sdc"
+PLATFORM = "ihp-sg13g2"
+DESIGN = "ll_ctrl"
+LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+
+# liberty and wire capacitance scale of each corner; the kit's extraction rules are nominal, and
+# the spread of its other rule sets is 12% either way
+CORNERS = {
+    "slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", 1.12),
+    "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", 0.88),
+}
+LINE_CELLS = "release_line.stage*"
+NO_PATH_NS = 1e6
+
+TIMING = """
+read_liberty $liberty
+read_db $odb
+read_spef $spef
+set ::clock_tree_built 1
+read_sdc $sdc
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+sta::redirect_file_begin $folder/setup.rpt
+report_checks -path_delay max -group_path_count 10 -fields {slew cap fanout} -digits 3
+sta::redirect_file_end
+sta::redirect_file_begin $folder/hold.rpt
+report_checks -path_delay min -group_path_count 10 -fields {slew cap fanout} -digits 3
+sta::redirect_file_end
+puts "setup_slack [sta::time_sta_ui [sta::worst_slack_cmd max]]"
+puts "hold_slack [sta::time_sta_ui [sta::worst_slack_cmd min]]"
+
+puts "antenna_nets [check_antennas -report_file $folder/antennas.rpt]"
+
+foreach cell [get_cells $line_cells] {
+    set input [get_nets -of_objects [get_pins -of_objects $cell -filter "direction == input"]]
+    set output [get_nets -of_objects [get_pins -of_objects $cell -filter "direction == output"]]
+    puts "line_cell [get_full_name $cell] [get_property $cell ref_name] [get_full_name $input] [get_full_name $output]"
+}
+"""
+
+
+class Failed(Exception):
+    pass
+
+
+# report readers
+
+def slacks(log):
+    """Worst setup and hold slack in ns from one corner's timing log."""
+    found = {}
+    for kind, value in re.findall(r"^(setup|hold)_slack (.*)$", log, re.M):
+        if kind in found:
+            raise Failed(f"the timing log gives two {kind} slacks")
+        try:
+            number = float(value)
+        except ValueError:
+            raise Failed(f"unreadable {kind} slack '{value}'") from None
+        if not math.isfinite(number) or abs(number) >= NO_PATH_NS:
+            raise Failed(f"no constrained {kind} path")
+        found[kind] = number
+    missing = {"setup", "hold"} - found.keys()
+    if missing:
+        raise Failed(f"the timing log has no {' or '.join(sorted(missing))} slack")
+    return found
+
+
+def worst(corners):
+    """Least setup and least hold slack over the corners, each with its corner."""
+    if not corners:
+        raise Failed("no corner was timed")
+    return {kind: min((slack[kind], corner) for corner, slack in corners.items()) for kind in ("setup", "hold")}
+
+
+def drc_violations(report):
+    """Violations in the detailed router's DRC report, which is empty when there are none."""
+    count = 0
+    for line in report.splitlines():
+        if line.startswith("violation type:"):
+            count += 1
+        elif line.strip() and not line[0].isspace():
+            raise Failed(f"unread line in the DRC report: {line.strip()}")
+        elif line.strip() and not count:
+            raise Failed("the DRC report starts inside a violation")
+    return count
+
+
+def antenna_nets(log):
+    counts = re.findall(r"^antenna_nets (\d+)$", log, re.M)
+    if len(counts) != 1:
+        raise Failed("the timing log gives no antenna count")
+    return int(counts[0])
+
+
+def line_cells(log):
+    """The delay line's cells in the final design: name, cell, input net and output net."""
+    return [tuple(line.split()[1:]) for line in log.splitlines() if line.startswith("line_cell ")]
+
+
+def check_line(synthesized, final):
+    """The line must leave the flow as synthesis made it: the same cells, chained with no cell between."""
+    if not synthesized:
+        raise Failed(f"the synthesized netlist has no delay line ({LINE_CELLS})")
+    if any(len(cell) != 4 for cell in final):
+        raise Failed("unreadable delay line cell in the timing log")
+    if sorted(cell[:2] for cell in final) != sorted(synthesized):
+        raise Failed("the flow changed the delay line's cells")
+    outputs = {cell[3] for cell in final}
+    inputs = [cell[2] for cell in final]
+    if len(set(inputs)) != len(inputs) or sum(net not in outputs for net in inputs) != 1:
+        raise Failed("the delay line is no longer one chain")
+
+
+def synthesized_line(netlist):
+    pattern = re.escape(LINE_CELLS.rstrip("*"))
+    return [(name, cell) for cell, name in re.findall(rf"^\s*(sg13g2_\w+)\s+\\({pattern}\S*)\s", netlist, re.M)]
+
+
+# flow
+
+def run_flow(work, log_path):
+    command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}"]
+    # a make above this one, such as the project's own, must not pass its flags on to the flow
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    with open(log_path, "w") as log:
+        status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, cwd=ROOT, env=environment).returncode
+    if status:
+        raise Failed(f"the flow stopped with status {status}; see {log_path}")
+
+
+def scaled_spef(spef, scale, path):
+    text = spef.read_text()
+    if "*C_UNIT 1 PF" not in text or "*D_NET" not in text:
+        raise Failed(f"{spef} has no routed nets in pF")
+    path.write_text(text.replace("*C_UNIT 1 PF", f"*C_UNIT {scale} PF", 1))
+    return path
+
+
+def time_corner(corner, results, folder):
+    liberty, scale = CORNERS[corner]
+    folder.mkdir(parents=True, exist_ok=True)
+    settings = {
+        "liberty": pathlib.Path(os.environ["PDK_ROOT"]) / LIBRARY / liberty,
+        "odb": results / "6_final.odb",
+        "spef": scaled_spef(results / "6_final.spef", scale, folder / f"{corner}.spef"),
+        "sdc": SDC,
+        "folder": folder,
+        "line_cells": LINE_CELLS,
+    }
+    script = folder / "timing.tcl"
+    script.write_text("".join(f"set {name} {{{value}}}\n" for name, value in settings.items()) + TIMING)
+    log_path = folder / "timing.log"
+    with open(log_path, "w") as log:
+        status = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
+                                stdout=log, stderr=subprocess.STDOUT, cwd=folder).returncode
+    log = log_path.read_text()
+    if status or re.search(r"^(Error|\[ERROR|\[WARNING)", log, re.M):
+        raise Failed(f"timing at the {corner} corner did not run cleanly; see {log_path}")
+    return log
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", type=pathlib.Path,
+                        default=pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow"))
+    args = parser.parse_args(argv[1:])
+    work = args.work.resolve()
+    orfs = work / "orfs"
+    results = orfs / "results" / PLATFORM / DESIGN / "base"
+    reports = orfs / "reports" / PLATFORM / DESIGN / "base"
+
+    try:
+        for name in ("FLOW_HOME", "PDK_ROOT"):
+            if not os.environ.get(name):
+                raise Failed(f"{name} is not set")
+
+        # a fresh run, so that no stage is taken over from an older one
+        shutil.rmtree(orfs, ignore_errors=True)
+        orfs.mkdir(parents=True)
+        began = time.monotonic()
+        run_flow(orfs, work / "flow.log")
+        minutes = (time.monotonic() - began) / 60
+
+        drc = drc_violations((reports / "5_route_drc.rpt").read_text())
+        synthesized = synthesized_line((results / "1_2_yosys.v").read_text())
+        corners, antennas = {}, []
+        for corner in CORNERS:
+            log = time_corner(corner, results, work / "timing" / corner)
+            corners[corner] = slacks(log)
+            antennas.append(antenna_nets(log))
+            check_line(synthesized, line_cells(log))
+        if len(set(antennas)) != 1:
+            raise Failed("the corners disagree on the antenna count")
+        least = worst(corners)
+    except (Failed, OSError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+
+    for corner, slack in corners.items():
+        print(f"{corner} corner: setup {slack['setup']:.3f} ns, hold {slack['hold']:.3f} ns")
+    print(f"detailed routing: {drc} DRC violations, {antennas[0]} antenna violations")
+    print(f"setup_slack_ns = {least['setup'][0]:.3f}")
+    print(f"hold_slack_ns = {least['hold'][0]:.3f}")
+    print(f"route_violations = {drc + antennas[0]}")
+    print(f"flow_minutes = {minutes:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

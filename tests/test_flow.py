@@ -1,0 +1,106 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import flow  # noqa: E402
+
+DRC_REPORT = """violation type: Short
+\tsrcs: net:_0762_ net:net1101
+\tbbox = (302.5800, 115.3600) - (302.7400, 115.4550) on Layer Metal2
+violation type: Metal Spacing
+\tsrcs: net:_0762_ net:net1101
+\tbbox = (302.5200, 115.3600) - (302.5400, 115.6350) on Layer Metal2
+"""
+
+TIMING_LOG = """OpenROAD 26Q2
+[INFO ORD-0030] Using 1 thread(s).
+setup_slack 0.4215
+hold_slack 0.0871
+[INFO ANT-0002] Found 2 net violations.
+antenna_nets 2
+line_cell release_line.stage[1].delay sg13g2_dlygate4sd1_1 line_in release_line.taps[1]
+line_cell release_line.stage[2].delay sg13g2_dlygate4sd1_1 release_line.taps[1] release_line.taps[2]
+"""
+
+SYNTHESIZED = [("release_line.stage[1].delay", "sg13g2_dlygate4sd1_1"),
+               ("release_line.stage[2].delay", "sg13g2_dlygate4sd1_1")]
+
+
+def test_timing_log_with_a_known_answer():
+    assert flow.slacks(TIMING_LOG) == {"setup": 0.4215, "hold": 0.0871}
+    assert flow.antenna_nets(TIMING_LOG) == 2
+    assert flow.drc_violations(DRC_REPORT) == 2
+    assert flow.drc_violations("") == 0
+
+
+def test_worst_over_corners_in_either_order():
+    slow = {"setup": -0.2, "hold": 0.3}
+    fast = {"setup": 1.5, "hold": 0.05}
+    for corners in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
+        assert flow.worst(corners) == {"setup": (-0.2, "slow"), "hold": (0.05, "fast")}
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "setup_slack 0.4\n",
+    "setup_slack 0.4\nhold_slack garbled\n",
+    "setup_slack 0.4\nhold_slack nan\n",
+    "setup_slack 1e+39\nhold_slack 0.1\n",
+    "setup_slack 0.4\nsetup_slack 0.3\nhold_slack 0.1\n",
+])
+def test_missing_or_garbled_slack_fails(log):
+    with pytest.raises(flow.Failed):
+        flow.slacks(log)
+
+
+@pytest.mark.parametrize("report", [
+    "Short between two nets\n",
+    "\tsrcs: net:_0762_ net:net1101\n",
+])
+def test_garbled_drc_report_fails(report):
+    with pytest.raises(flow.Failed):
+        flow.drc_violations(report)
+
+
+def test_missing_antenna_count_fails():
+    with pytest.raises(flow.Failed):
+        flow.antenna_nets("setup_slack 0.4\nhold_slack 0.1\n")
+
+
+def test_no_corner_fails():
+    with pytest.raises(flow.Failed):
+        flow.worst({})
+
+
+def test_delay_line_kept_whole():
+    flow.check_line(SYNTHESIZED, flow.line_cells(TIMING_LOG))
+
+
+@pytest.mark.parametrize("final", [
+    [("release_line.stage[1].delay", "sg13g2_dlygate4sd2_1", "line_in", "release_line.taps[1]"),
+     ("release_line.stage[2].delay", "sg13g2_dlygate4sd1_1", "release_line.taps[1]", "release_line.taps[2]")],
+    [("release_line.stage[1].delay", "sg13g2_dlygate4sd1_1", "line_in", "release_line.taps[1]"),
+     ("release_line.stage[2].delay", "sg13g2_dlygate4sd1_1", "hold12", "release_line.taps[2]")],
+    [("release_line.stage[1].delay", "sg13g2_dlygate4sd1_1", "line_in", "release_line.taps[1]")],
+])
+def test_changed_delay_line_fails(final):
+    with pytest.raises(flow.Failed):
+        flow.check_line(SYNTHESIZED, final)
+
+
+def test_synthesized_line_from_the_netlist():
+    netlist = ("  sg13g2_dlygate4sd1_1 \\release_line.stage[1].delay  (\n"
+               "  sg13g2_buf_1 input1 (\n")
+    assert flow.synthesized_line(netlist) == [("release_line.stage[1].delay", "sg13g2_dlygate4sd1_1")]
+
+
+def test_missing_report_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(flow, "run_flow", lambda work, log: None)
+    assert flow.main(["flow.py", "--work", str(tmp_path / "work")]) == 1
+    captured = capsys.readouterr()
+    assert "5_route_drc.rpt" in captured.err
+    assert "=" not in captured.out
