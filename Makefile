@@ -6,7 +6,7 @@ KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl logic spread sweep unit test layout layout-plot crossings flow clean
+.PHONY: all rtl logic spread datasheet-plots sweep unit test layout layout-plot crossings flow clean
 
 all: rtl layout
 
@@ -54,6 +54,10 @@ crossings: rtl layout
 # calibration spread at tt: parts trimmed from one and from 16 conversions with the model's shot noise
 spread:
 	SIGNOFF_DIR=build/spread $(PYTHON) benches/logic.py --spread tests/cases/model_params/tt.txt
+
+# the datasheet's plots, from a finished signoff run of signoff/lumen_leak.toml (make test)
+datasheet-plots:
+	$(PYTHON) doc/datasheet_plots.py build/signoff/lumen_leak build/signoff/lumen_leak/spec/logic/tt doc
 
 # the controller through the stock OpenROAD flow, timed at the slow and fast corners
 flow:

@@ -8,16 +8,17 @@ xbuf_sel sel sel_in vdd 0 sg13g2_buf_2
 xload_hi load_hi trip_hi vdd 0 sg13g2_buf_1
 xload_lo load_lo trip_lo vdd 0 sg13g2_buf_1
 
-vvdd vdd 0 {vdd}
+* supplies, reference and gate level rise from 0 V in 10 us, so the all-zero state is the operating point
+vvdd vdd 0 pwl(0 0 10u {vdd})
 vvdda vdd vdda 0
-vvref vref_source 0 {vref}
+vvref vref_source 0 pwl(0 0 10u {vref})
 rvref vref_source vref 10k
 
 * release after one precharge of 4096 clk; sel is switched between the runs
 .param gate_level=0
 vpchg pchg_source 0 pulse(0 {vdd} 16.384u 1n 1n 1 2)
 rpchg pchg_source pchg_n_in 1k
-vsel sel_source 0 {gate_level*vdd}
+vsel sel_source 0 pwl(0 0 10u {gate_level*vdd})
 rsel sel_source sel_in 1k
 
 .control
@@ -30,8 +31,13 @@ foreach celsius 0 20 50 75 90 100
     alterparam gate_level = $level
     reset
     option temp=$celsius
+    * uic skips the op, whose matrix has no capacitors, so Sparse orders the extracted core for the
+    * transient; the lower trip is watched only from the release, because it rises during the ramp
+    stop when v(pchg_n) > 0.75
+    tran 1n 100m 0 10u uic
+    delete all
     stop when v(trip_lo) > 0.5
-    tran 1n 100m 0 10u
+    resume
     delete all
     meas tran window trig v(trip_hi) val=0.5 rise=1 td=16.384u targ v(trip_lo) val=0.5 rise=1 td=16.384u
     set window{$level} = "$&window"

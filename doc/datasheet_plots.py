@@ -3,7 +3,6 @@
 usage: python3 doc/datasheet_plots.py RUN_FOLDER MODEL_SWEEP_FOLDER OUT_FOLDER
 """
 
-import csv
 import os
 import pathlib
 import re
@@ -49,19 +48,16 @@ def sweep_points(run, corner):
 
 
 def mismatch_samples(run):
-    """Trimmed error of every mismatch sample at each temperature, from the run's values.csv."""
-    path = run / "spec" / "values.csv"
-    if not path.is_file():
-        raise Missing(f"{path} is missing")
+    """Trimmed error of every mismatch sample at each temperature, from the sweep's sample runs."""
+    folders = sorted((run / "spec" / "sweep").glob("tt_vdd_1.08_sample_*"))
+    if len(folders) < 30:
+        raise Missing(f"{run} holds {len(folders)} mismatch samples of the sweep, not 30")
     samples = {temp: [] for temp in MISMATCH_TEMPS}
-    with path.open() as table:
-        for row in csv.DictReader(table):
-            match = re.fullmatch(r"mismatch_(\d+)c", row["row"])
-            if match and "sample" in row["where"]:
-                samples[int(match[1])].append(float(row["value"]))
-    for temp, values in samples.items():
-        if not values:
-            raise Missing(f"{path} has no mismatch sample at {temp} C")
+    for folder in folders:
+        path = folder / "command.log"
+        found = figures(path)
+        for temp in MISMATCH_TEMPS:
+            samples[temp].append(need(found, f"err_{temp}c", path))
     return samples
 
 
@@ -151,7 +147,7 @@ def plot_mismatch(run, out):
     axes.axhline(-2.5, color="grey", ls="--", lw=0.8)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("error after trim (C)")
-    axes.set_title("30 mismatch samples, tt, 1.08 V", fontsize=9)
+    axes.set_title(f"{len(samples[0])} mismatch samples, tt, 1.08 V", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "datasheet_mismatch.png", dpi=110)

@@ -24,12 +24,14 @@ Review of the plan
        counts of 256 and 5093 read 6.3 C hot, and 8 to 15 C stay after the two-point trim.
      - serious
      - Binary count, encoded by the leading one and a 512-entry log2 table (9 fractional bits).
-     - Not built yet: logic bench and model sweep (open).
+       The bits below the table's nine are truncated, so the code is within 1.9 LSB of log2.
+     - logic bench: 1 C sweeps at every corner, monotonic code, and the code held within 0.5 C of
+       the model's own window ratio after trim. quantisation row (model bench at tt).
    * - P2
      - Test mode shifted out log codes, so a 5000-count pulse came out as 4992.
      - serious
      - Raw 23-bit binary counts shift out on sdo.
-     - Not built yet: raw_counts row (open).
+     - logic bench, raw_counts row.
    * - P3
      - A transistor bench with a 250 MHz clock needs over 2e7 time points at ss, 0 C.
      - serious
@@ -42,7 +44,7 @@ Review of the plan
      - serious
      - The model integrates the discharge with I_M1 and I_x and adds the detectors' delay
        difference, each fitted from block runs.
-     - Not built yet: model_agreement (open).
+     - model bench, model_agreement row.
    * - P5
      - Timing from release makes the start level depend on the precharge switch, which is
        4 to 15 times too resistive at ff, 100 C.
@@ -53,7 +55,8 @@ Review of the plan
      - The tB floors of 1.0 us at tt and 0.3 us at ff contradict each other.
      - serious
      - One floor at ff (0.1 us), resolution restored by repeated discharges.
-     - sweep prints tB at 100 C at every corner. Repeats not built yet (open).
+     - sweep prints tB at 100 C at every corner. logic bench checks the number of repeats of
+       every conversion of its 1 C sweeps.
    * - P7
      - Gate tunnelling of a thin-oxide detector input is about 5% of M1's current at ss, 0 C.
      - serious
@@ -105,7 +108,8 @@ in normal mode (C4).
      - serious
      - The line is measured against clk at the start of each conversion and its taps are
        stepped by the measured share of a period.
-     - Not built yet: normal mode (open).
+     - logic bench: the measured line spans more than one period at every corner, and the code
+       at 100 C, ff is given with the dither and with it forced off.
    * - C3
      - M1's own gate-drain tunnelling is 0.5 to 1.7% of its gate-at-ground current at ss, 0 C,
        against a budget of 0.3%, and a model fitted from SENSE with M1 removed misses it.
@@ -116,22 +120,22 @@ in normal mode (C4).
      - M1's overlap kicks VBIAS by about 160 uV during the timed window at ff, 100 C with 10 pF.
        The 20 uV budget needs about 100 pF.
      - minor
-     - None in the first cut (1.9 pF). The excursion is printed by the sweep, and the model is
-       to carry the kick and its residual after trim.
-     - sweep (vbias_excursion), open.
+     - None in the first cut (1.9 pF). The excursion is printed by the sweep, and the model
+       carries the pull on M1's gate, fitted from AC runs of the core at each gate level.
+     - sweep (vbias_excursion), open; model_agreement.
    * - C5
      - Shot noise of the 39 fC window charge gives 0.2% a discharge, about 1.2 C at 3 sigma for a
        trim from single discharges.
      - minor
      - The tester averages at least 16 conversions at each trim point. The noise is an estimate
        from .noise, not from the transient, which is noiseless.
-     - Not built yet: model spread run (open).
+     - make spread (the model with its shot noise, 40 parts at tt), datasheet.
    * - C6
      - Rise and fall skew of an output pad adds about 0.15 ns to trip_raw pulses, 0.25% of tB at
        90 C, ff.
      - minor
      - The datasheet tells the tester to trim from raw counts, or to correct the pad skew.
-     - Not built yet: logic bench (open).
+     - Datasheet, trim section (pad skew from the kit's Liberty of sg13g2_IOPadOut4mA); raw_counts.
    * - C7
      - A free-running strobe of 1 MHz costs 140 time points a period, and one ss sweep would
        overrun the CI budget.
@@ -141,8 +145,8 @@ in normal mode (C4).
    * - C8
      - Without repeats in the first cut, the step at 100 C, tt is about 2 C.
      - minor
-     - Normal mode and the quantisation row stay pending until built.
-     - signoff/pending.
+     - Repeated discharges with dithered releases in normal mode.
+     - quantisation row (model bench at tt).
 
 Second review of the plan
 -------------------------
@@ -161,7 +165,8 @@ Second review of the plan
        resolution stays at one count in 25.
      - serious
      - Release edges dithered over one clock period (see C2).
-     - Not built yet: normal mode, model quantisation (open).
+     - logic bench (code at 100 C, ff with and without the dither, quant_step_c_ff), quantisation
+       row.
    * - S2
      - A supply change between the discharges (1.20 V to 1.14 V) shortens tB by 5% when the trip
        levels follow VDDA, about 5 C at 50 C.
@@ -309,7 +314,9 @@ the present bias current), and their figures are quoted as found.
        the real discharge, so a model fitted from ramps would miss most of the detectors' error.
      - serious
      - The detectors' share of the error is taken from core runs on the real discharge.
-     - core_sweep (detector_error_pct); the model's fit is not built yet.
+     - core_sweep (detector_error_pct). The model fits each detector from the extracted core with
+       M1 taken out, its SENSE discharged by a bench current that follows M1's modelled current,
+       so that SENSE keeps its own impedance (model bench, model_agreement).
    * - D3
      - VBIAS falls 0.61 to 0.64 mV below its settled value during the second discharge's window
        at ff, 100 C, mostly through M1's drain overlap while SENSE falls from VDDA to V_H. The

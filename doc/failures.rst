@@ -177,5 +177,50 @@ couplings. Every source of the conversion bench starts at 0 V, so the all-zero s
 its operating point, and the transient now starts with uic. Sparse then orders the matrix with the
 capacitors in it. In the scratch case (tt, 0 C sweep) the factoring time fell from 36.7 s to 2.1 s
 and the case from 56 s to 14 s, and t0 and tB moved by less than 2e-6. Rerun with uic (`signoff
-sim` of sweep at tt and ff, convert at ss with 30 samples, precharge at tt), the figures compared agreed
-with C2 to its printed digits (err_abs_max_c 1.97362 at ff, mismatch_finishing 28.1077 ms).
+sim` of sweep at tt and ff, convert at ss with 30 samples, precharge at tt), the figures
+compared agreed with C2 to its printed digits (err_abs_max_c 1.97362 at ff, mismatch_finishing
+28.1077 ms).
+
+Source stepping in the model's decks
+------------------------------------
+
+In the model bench's first core decks at ss, 20 and 50 C, the operating point fell back on source
+stepping. With the default gmin of 1e-12 S the whole discharge at ss, 20 C then ran 12% fast
+(window0 1.15305 ms against 1.22072 ms), and model_err_c read 4.37 C. In the large DC deck the
+same fallback left M1's current 0.7% high at tt, 0 C. Every deck of the model bench now sets gmin
+to 1e-15 S, which gives the same result as 1e-13 S. Its core decks later took the conversion
+bench's start, supplies ramped from 0 V and uic, so they have no operating point at all. With uic
+the lower detector's output rose for a moment during the supply ramp and stopped the run at once,
+so the stop on the lower trip is now set only after the release.
+
+Detectors fitted on the schematic leaves
+----------------------------------------
+
+The model's detectors were first fitted from the schematic leaves (ll_trip, ll_bias and ll_sense)
+around a sense node discharged by a bench current. At ff the model then missed the extracted core
+by 1.2 C (the bench current was cut off below V_L), 0.54 C once that was mended, 0.52 C with C_S
+lowered to about 124 fF, and 1.03 C with the extracted wire capacitances put on the detectors'
+inner nets. The trips depend on the real impedance of SENSE and of the detectors' inner nodes. The
+fit now runs the extracted core with M1's two devices taken out and SENSE brought out, with M1's
+drain capacitance beside it from an AC run, and model_err_c at ff fell to 0.14 C (make
+model-params).
+
+Tap count of the release line
+-----------------------------
+
+The first normal-mode controller counted the ones of the 56 tap samples in one clk. Through the
+flow this path missed setup by 0.85 ns at the slow corner with the 5% derate (signoff sim of
+flow), and the code difference and the ends of the counter and phase timer were within 0.4 ns of
+failing in other runs. The count now takes two clk (seven-tap groups, then their sum), the ends of
+the counter and of the phase timer are registered, and the code difference is registered before
+code is written, so ENCODE lasts 27 clk. Setup slack became 0.226 ns (signoff sim of flow). The
+delay line's instances were first named cell, a keyword of SystemVerilog, which the flow's reader
+refused.
+
+Output pad in ngspice
+---------------------
+
+A bench of trip_raw through the kit's sg13g2_IOPadOut4mA stopped on "timestep too small" in the
+pad's antenna diode at the first edge, at tt, ss and ff, with the project's tolerances, with
+abstol 1e-12, with reltol 1e-3 and with trapezoidal integration. The pad skew in the datasheet
+is taken from the kit's Liberty tables of that pad instead.

@@ -1,0 +1,483 @@
+lumen-leak temperature sensor
+=============================
+
+lumen-leak is a leakage-ratio temperature sensor macro for dynamic thermal management in IHP
+SG13G2. A precharged sense node discharges through the subthreshold leakage of one sg13_lv NMOS
+(M1), once with its gate at ground and once with its gate at V_BIAS (125 mV). In weak inversion
+the ratio of the two discharge times is exp(V_BIAS/(n kT/q)), so the sense capacitance, the trip
+levels and M1's threshold voltage cancel (Ituero and López-Vallejo, "Ratio-Based
+Temperature-Sensing Technique Hardened Against Nanometer Process Variations", Section II). The
+controller counts both discharges with a 250 MHz clock and encodes each count as log2, so the
+output code is log2 of the ratio with 9 fractional bits. The reading in kelvin is
+T = A/lnR + B, with lnR = code ln2/512 and A and B from a two-point trim at 20 and 90 C.
+
+The macro reads 0 to 100 C within 2 C after the trim, on a supply of 1.08 to 1.32 V. A test mode
+lets a production tester step the controller, select M1's gate level, see the timed pulse and
+read the raw counts.
+
+Block diagram
+-------------
+
+::
+
+   VREF ──[ll_bias]──┬── VBIAS string ── VBIAS 125 mV, 1.9 pF ──────────────────┐
+                     └── detector string ── VH 300 mV, VL 150 mV, VBN 275 mV     │
+                                                 │             │               │
+   VDDA ──[ll_precharge]──┐                      │             │               │
+            PCHG_N ───────┤ SENSE ──┬──[ll_trip on VH]── TRIP_HI ──┐           │
+                          │         └──[ll_trip on VL]── TRIP_LO ──┤           │
+                     [ll_sense: C_S, M1]──GATE──[ll_gate_select]───│───────────┘
+                                                       SEL ▲       ▼
+                                                 ┌─────────┴───────────┐
+        clk, rst_n, start, test_mode, strobe, ──►│ ll_ctrl             │──► busy, done, code[13:0],
+        test_sel                                 │ synchronisers,      │    overflow, trip_raw, sdo
+                                                 │ 23-bit counter,     │
+                                                 │ log2 table, release │
+                                                 │ delay line          │
+                                                 └─────────────────────┘
+
+The analog core ll_core contains five leaf blocks. ll_bias holds two strings of 48 equal rhigh
+units from VREF: one makes VBIAS and serves M1's gate alone, the other makes the detector levels
+VH and VL and the detector bias VBN. ll_precharge is a thick-oxide PMOS switch that charges SENSE
+to VDDA while PCHG_N is low. ll_sense holds C_S (cap_cmim, 121 fF) and M1 (sg13_lv_nmos,
+W = 4.5 um in two fingers, L = 0.25 um). ll_gate_select connects M1's gate to ground or to VBIAS
+through two transmission gates, break before make. Two instances of ll_trip, one design, detect
+SENSE falling through VH and VL. Each is a current-starved Schmitt trigger whose thick-oxide
+input PMOS takes its source from a follower on its level tap. The controller ll_ctrl is
+synthesised from SystemVerilog with the kit's standard cells.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.2 V core supply (1.08 to 1.32 V) and ground, for the analog core (VDDA) and the controller
+   * - VREF
+     - analog in
+     - 1.2 V reference, feeds the two resistor strings and the gate selector only
+   * - clk
+     - in
+     - 250 MHz count clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - start
+     - in
+     - starts a conversion (sampled on the controller clock in IDLE)
+   * - test_mode
+     - in
+     - static; when high the controller is clocked by strobe
+   * - strobe
+     - in
+     - controller clock in test mode
+   * - test_sel
+     - in
+     - M1's gate level in test mode (0 ground, 1 V_BIAS)
+   * - busy
+     - out
+     - high from the clock edge after start until the conversion ends
+   * - done
+     - out
+     - one controller clock period high when code and overflow are valid
+   * - code[13:0]
+     - out
+     - log2(t0/tB) with 9 fractional bits, held until the next conversion ends
+   * - overflow
+     - out
+     - a discharge phase did not end within the counter range; cleared by start
+   * - trip_raw
+     - out
+     - TRIP_HI and not TRIP_LO during a discharge, not synchronised (the timed pulse)
+   * - sdo
+     - out
+     - raw counts in test mode, most significant bit first
+
+Normal operation
+----------------
+
+With test_mode low the controller runs from clk. A conversion has the phases below. Each
+discharge phase releases SENSE, counts the clk periods in which the synchronised TRIP_HI is high
+and the synchronised TRIP_LO is low, and ends its discharge on the synchronised TRIP_LO. Both trip
+inputs pass through two-flip-flop synchronisers of equal latency, so the count equals the time
+from VH to VL in clock periods within one count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 8 50
+
+   * - Phase
+     - PCHG_N
+     - SEL
+     - Duration
+   * - PRE0
+     - 0
+     - 0
+     - 4096 clk (16.4 us); the release delay line is measured at clk 16 to 19
+   * - DIS0
+     - 1
+     - 0
+     - 1 to 64 discharges, each after a precharge of 256 clk
+   * - PRE1
+     - 0
+     - 1
+     - 4096 clk, so that VBIAS settles from the gate switch; the DIS0 count is encoded meanwhile
+   * - DIS1
+     - 1
+     - 1
+     - 1 to 64 discharges, as DIS0
+   * - ENCODE
+     - 0
+     - 0
+     - 27 clk; the DIS1 count is encoded and code is written
+   * - IDLE
+     - 0
+     - 0
+     - SENSE is held at VDDA, so neither detector draws switching current
+
+Repeats. A discharge phase starts with one discharge. While the accumulated count is below 1024
+and fewer than 64 discharges were made, further discharges follow so that their number doubles
+(1, 2, 4 up to 64). At 0 C both phases end after one discharge; at 100 C the second phase takes up
+to 64 short ones, which brings its count above 1024 and lowers its noise by the square root of
+their number.
+
+Release dither. Releases that all fell on a clk edge would count the same at 100 C, ff, where tB
+is about 12 clk periods, and the repeats would add no resolution. Each release therefore leaves
+through a tap of a line of 56 sg13g2_dlygate4sd1_1 cells. In PRE0 an edge is launched into the
+line and its taps are sampled one clk later, which gives P, the number of taps in one clock period
+(28 at tt, 17 at ss, 44 at ff from the kit's Liberty delays). The k-th discharge of a phase
+leaves from tap floor(bitreverse6(k) P/64), so every power-of-two run of repeats is spread evenly
+over one clock period. Only the release edge is delayed; a precharge starts on the clk edge.
+
+Encoding. At the end of a phase the count N is encoded as 512 e + f - 512 r, where e is the
+position of N's leading one, f is read from a 512-entry table of round(512 log2(1 + m/512)) at the
+9 bits m below the leading one, and 2^r is the number of discharges. code is the first phase's
+value less the second's. The encoding error is at most 1.9 LSB (1/270 octave): the bits below the
+ninth are truncated (up to 1.44 LSB) and the table is rounded (0.5 LSB). A negative difference,
+which no working core gives, is written as 0.
+
+Overflow. A discharge phase whose count reaches 2^23 - 1, or whose phase timer reaches 2^23 clk
+(33.5 ms) from its first release, sets overflow and ends the conversion. code is then 3FFF, done
+is pulsed and busy falls. A TRIP_LO that never rises therefore ends the conversion. start during
+a conversion is ignored, and a strobe has no effect while test_mode is low.
+
+Timing of a normal conversion (one discharge in each phase)::
+
+   clk      _|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_|‾|_
+   start    _|‾‾‾|_____________________________________________________________________
+   busy     _____|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_________
+   PCHG_N  ______________________|‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________|‾‾‾‾‾|______________________
+   SEL     ____________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________
+   TRIP_HI ____________________________|‾‾‾‾‾‾‾|______________________|‾‾|________________
+   TRIP_LO ___________________________________|‾|________________________|‾|______________
+   done    _____________________________________________________________________|‾|_____
+            <- PRE0 4096 clk -> <- DIS0 ->  <- PRE1 4096 clk -> <DIS1> <-ENCODE->
+
+Test mode
+---------
+
+With test_mode high the whole controller is clocked by strobe. Each phase advances on a strobe
+edge: PRE0 and PRE1 last one strobe period, a discharge phase ends on the first strobe edge after
+the synchronised TRIP_LO, and each discharge phase holds a single discharge. SEL follows test_sel
+directly, so the tester sets the gate level and must change it only during a precharge. The strobe
+period during a precharge must be long enough for VBIAS to settle (16.4 us in every bench).
+trip_raw shows the timed pulse, TRIP_HI and not TRIP_LO gated with PCHG_N, exactly once for each
+discharge. The release delay line is bypassed.
+
+The controller counts the strobe edges at which the synchronised TRIP_HI is high and TRIP_LO low,
+23 bits for each discharge. When the second discharge ends, sdo shows bit 22 of count0, and each
+strobe edge in IDLE shifts the register by one. The tester reads 46 bits: count0 then countB,
+most significant bit first. A count that reaches 2^23 - 1 stops there and sets overflow, without
+ending the phase.
+
+Trim
+----
+
+A part is trimmed at two temperatures, 20 and 90 C. At each, the tester takes the mean code of at
+least 16 conversions (or the mean lnR of 16 raw-count pairs) and solves T = A/lnR + B for A and B,
+with T in kelvin. The mean matters because each discharge carries shot noise (the calibration
+spread below).
+
+Trimming from raw counts or from the trip_raw pulse widths avoids the log encoding. The raw count
+holds the pulse width in strobe periods within one count, so the strobe period sets the
+resolution (a count of at least 1000 at each trip point keeps the rounding below 0.1%). A tester
+that times trip_raw through an output pad sees the pad's rise and fall delays. For the kit's
+sg13g2_IOPadOut4mA into 10 pF, with an input edge of 0.1 ns, the pulse comes out 0.22 ns short
+at the typical Liberty corner, 0.04 ns at the slow one and 0.16 ns at the fast one (fall delay less
+rise delay in the kit's Liberty tables, printed by doc/datasheet_plots.py). At 90 C, ff, where tB is
+about 60 ns, 0.16 ns is 0.27% of tB. The tester subtracts the figure from each width or trims from
+raw counts.
+
+Requirements on VREF and VDD
+----------------------------
+
+VREF must be 1.2 V and held at every supply voltage. It may be shared by the sensors of a tile
+through a line of up to 10 kOhm, with no capacitor needed outside the macro: every bench drives it
+through 10 kOhm. Its DC load is 1.61 uA at tt, 27 C (convert, C5), and 1.22 uA (ss, 0 C) to
+2.52 uA (ff, 100 C) over the corners and temperatures (convert and sweep, C5). Its pin current
+changes by up to 28.3 nA within a conversion at tt, 27 C and by up to 52.8 nA at ff (sweep, C5),
+against the 20 nA that keeps the change at VBIAS within 20 uV through 10 kOhm. That budget is not
+met (see Open items).
+
+VDD may be anywhere from 1.08 to 1.32 V. The reading trimmed at 1.2 V moves by at most 0.094 C
+over that range at 50 C, and a step of 60 mV between the two discharges moves the 50 C reading by
+at most 0.23 C (supply, C5, extracted). The analog core draws 2.95 uA averaged over a conversion
+at tt, 27 C (convert, C5). The test-mode sweep gives up to 4.4 uA at tt and 6.9 uA at ff, both at
+100 C (sweep, C5, and the conversion plot).
+
+Electrical characteristics
+--------------------------
+
+Every figure below is the worst over the five corners (tt 1.2 V, ss 1.08 V, ff 1.32 V, sf 1.08 V,
+fs 1.32 V, with VREF at 1.2 V through 10 kOhm) unless its condition names fewer. The source says
+whether it comes from the extracted layout of ll_core with the controller in ngspice (extracted),
+from the schematic leaves (schematic), or from the real-number model in Icarus (model). The runs
+are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 70
+
+   * - Run
+     - Command
+   * - C5
+     - ``.ci/run`` on a clean clone of commit 89e09f6 with an empty HOME, which runs ``signoff run``
+       on signoff/ll_core.toml and signoff/lumen_leak.toml
+   * - SP1
+     - ``make spread`` at commit 7d1d31e (the model with its shot noise, 40 parts at tt)
+   * - D1
+     - ``python3 doc/datasheet_plots.py`` on the run folder of C5 (pad skew from the kit's Liberty)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 20 10 6
+
+   * - Quantity and condition
+     - Limit
+     - Figure
+     - Source
+     - Run
+   * - Fall of lnR at each step of 0, 20, 50, 75, 90, 100 C, tt (function_typical)
+     - at least 0.02
+     - 0.0871
+     - extracted
+     - C5
+   * - The same at every corner (function_corners)
+     - at least 0.02
+     - 0.0871 (tt) to 0.0918
+     - extracted
+     - C5
+   * - Error after trim at 20 and 90 C, 0 to 100 C, six temperatures (error_trimmed)
+     - within 2.0 C
+     - 1.97 C at ff, 0 C; 0.68 C at ss
+     - extracted
+     - C5
+   * - The same over 1 C steps through the controller's code
+     - (none)
+     - 2.08 C at ff, 0 C; 0.80 C at ss
+     - model
+     - C5
+   * - Trimmed error under mismatch, mean and 3 sigma, 30 samples, tt, 1.08 V, at 0, 50, 75, 100 C
+     - within 2.5 C
+     - 0.90 to 1.61 C, -1.48 to -0.76 C, -1.15 to -0.57 C, 0.58 to 1.20 C
+     - extracted
+     - C5
+   * - Shift of the reading trimmed at 1.2 V, 1.08 to 1.32 V, 50 C (supply_shift)
+     - at most 1.5 C
+     - 0.094 C at fs
+     - extracted
+     - C5
+   * - Shift of the 50 C reading for a 60 mV supply step between the discharges (supply_step)
+     - at most 1.5 C
+     - 0.23 C at sf
+     - extracted
+     - C5
+   * - Conversion time, ss, 0 C, 1.08 V (conversion_time)
+     - at most 30 ms
+     - 18.9 ms
+     - extracted
+     - C5
+   * - Slowest of 30 mismatch samples, ss, 0 C (mismatch_finishing)
+     - at most 30 ms
+     - 28.1 ms
+     - extracted
+     - C5
+   * - Analog supply current over a conversion, divider included, tt, 27 C (supply_current)
+     - at most 4 uA
+     - 2.95 uA
+     - extracted
+     - C5
+   * - Model against transistors on lnR, in degrees (model_agreement)
+     - within 0.5 C
+     - 0.139 C at ff; 0.026 C at sf
+     - model and extracted
+     - C5
+   * - Quantisation step at 100 C, tt (quantisation, stretch)
+     - at most 0.5 C
+     - 0.35 C
+     - model
+     - C5
+   * - Error after a gain trim at 50 C (error_one_point, stretch)
+     - within 3 C
+     - 5.59 C at ff (missed); 1.15 C at best
+     - extracted
+     - C5
+   * - Other current onto SENSE over M1's gate-at-ground current (other_current)
+     - at most 0.3%
+     - 0.78% at sf, 100 C (missed)
+     - schematic
+     - C5
+   * - Inversion coefficient of M1 at V_BIAS
+     - at most 0.05
+     - 0.022 at ff
+     - schematic
+     - C5
+   * - trip_raw pulses other than one a discharge, sweep and following precharge
+     - 0
+     - 0
+     - extracted
+     - C5
+   * - Change of lnR with a precharge switch four times as resistive, tt
+     - at most 0.1%
+     - 0.034%
+     - schematic
+     - C5
+   * - Change of the detector window between the two slopes, on ramps
+     - at most 0.3%
+     - 0.24% at tt
+     - schematic
+     - C5
+   * - Failed checks of the controller's testbench (logic_bench)
+     - 0
+     - 0 of 1383
+     - model and RTL
+     - C5
+   * - Raw counts against the trip_raw pulse widths (raw_counts)
+     - at most 1 count
+     - 0.82 count
+     - model and RTL
+     - C5
+   * - Controller outputs unknown after reset, Icarus (logic_reset)
+     - 0
+     - 0
+     - RTL
+     - C5
+   * - Setup and hold slack of the routed controller, slow and fast, 5% derate
+     - at least 0
+     - 0.226 ns (setup, slow), 0.108 ns (hold, fast)
+     - routed netlist
+     - C5
+   * - Routing and antenna violations of the routed controller
+     - 0
+     - 0
+     - routed layout
+     - C5
+   * - Calibration spread, 3 sigma of the error after trim over 0 to 100 C, tt, trimmed from 1 conversion and from the mean of 16
+     - (none)
+     - 1.40 C and 0.32 C
+     - model (noise estimated from .noise)
+     - SP1
+   * - One sigma of a reading from single discharges, 100 C
+     - (none)
+     - 0.52 C (ss) to 0.63 C (ff)
+     - model (estimate from .noise)
+     - C5
+   * - tB at 100 C
+     - (none)
+     - 181 ns tt, 917 ns ss, 47 ns ff, 395 ns sf, 93 ns fs
+     - extracted
+     - C5
+   * - Code at 100 C, ff, with the release dither and with it forced off
+     - (none)
+     - 2090 and 2070; quantisation step 0.51 C and 11.7 C
+     - model and RTL
+     - C5
+   * - Taps of the release line in one clk period
+     - more than 1, fewer than 56
+     - 28 tt, 17 ss and sf, 44 ff and fs
+     - model and RTL (Liberty delays)
+     - C5
+   * - Pulse width change through sg13g2_IOPadOut4mA into 10 pF
+     - (none)
+     - -0.22 ns typical, -0.04 ns slow, -0.16 ns fast
+     - kit Liberty
+     - D1
+   * - Area of the analog core
+     - reported
+     - 9445 um2
+     - layout
+     - C5
+   * - Area of the routed controller
+     - reported
+     - 39316 um2 of cells in a 94618 um2 die (54% utilisation)
+     - routed layout
+     - C5
+
+Noise. ngspice's devices are silent in a transient, so every noise figure here is an estimate: the
+model's shot noise is sized from .noise runs of M1 and SENSE at each gate level at each corner,
+and applied to each discharge through a seeded generator. The repeats of normal mode lower the
+noise of the short discharge by the square root of their number. A trim from single conversions
+leaves a 3-sigma spread of 1.40 C, and the mean of 16 conversions at each trim point brings it to
+0.32 C (SP1).
+
+Model. The real-number model (rtl/ll_core_model.sv) integrates the discharge of SENSE with M1's
+weak-inversion current, whose slope factor n, prefactor and dependence on its drain voltage are
+fitted from DC runs of M1 at both gate levels, with the other current on SENSE from a DC run of
+SENSE with M1 removed, with C_S and the pull of M1's drain on VBIAS from AC runs, and with each
+detector's offset and delay fitted from the extracted core with M1 taken out, its SENSE discharged
+by a bench current that follows M1's modelled current. Every fit runs at the corner, in the model
+bench, before the model is held against that bench's own transistor sweep. The fitted n is 1.27
+(ss) to 1.33 (ff) at 0 C and 1.25 to 1.32 at 100 C, and C_S is 125 fF (ff) to 149 fF (ss) (C5).
+
+Plots
+-----
+
+The plots are written by ``make datasheet-plots`` (doc/datasheet_plots.py) from the run folder of
+C5: the transistor points from each corner's sweep, the model's lines from the logic bench's 1 C
+sweeps through the controller's code.
+
+.. image:: datasheet_lnr.png
+
+lnR against temperature at every corner. Lines: model through the code. Points: extracted core.
+
+.. image:: datasheet_error.png
+
+Error after the trim at 20 and 90 C at every corner. Lines: model through the code, 1 C steps.
+Points: extracted core (trip times).
+
+.. image:: datasheet_mismatch.png
+
+Error after trim of each of the 30 mismatch samples (tt, 1.08 V, extracted).
+
+.. image:: datasheet_conversion.png
+
+Conversion time at the normal phase lengths and analog supply current averaged over the
+conversion, against temperature at every corner (test-mode sweep, extracted).
+
+.. image:: ll_core_layout.png
+
+Layout of ll_core, 9445 um2 (``make layout-plot``).
+
+Open items
+----------
+
+The list ``signoff/pending`` holds every figure not met. For the user of the macro these matter:
+
+- other_current is 0.78% at sf, 100 C against the 0.3% budget, mostly the precharge switch's off
+  current. It is part of every trimmed figure above.
+- VREF's pin current changes by up to 53 nA within a conversion (ff), so a 10 kOhm line moves
+  VREF by up to 0.5 mV during a conversion. The trimmed figures above include it, since every bench
+  drives VREF through 10 kOhm.
+- VBIAS moves by up to 624 uV during the second discharge's window at ff, 100 C, against a 20 uV
+  budget. The figures above include it.
+- Over 1 C steps through the code the model finds 2.08 C at ff, 0 C, beyond the 2 C that the
+  transistor trip times meet at the six temperatures (1.97 C).
+- The one-point gain trim at 50 C (error_one_point, a stretch row) misses its 3 C at ff (5.59 C) and
+  fs (3.17 C).
+- The stability row has no loop to measure, because the core has no feedback amplifier.
