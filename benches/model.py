@@ -136,13 +136,19 @@ def polyval(coefficients, x):
     return sum(c * x ** power for power, c in enumerate(coefficients))
 
 
+def bracket(xs, x):
+    """Index of the upper of the two points around x, or of the end pair past either end."""
+    index = 1
+    while index < len(xs) - 1 and x > xs[index]:
+        index += 1
+    return index
+
+
 def interpolate(xs, ys, x):
     """Linear through the points, straight on past either end."""
     if len(xs) == 1:
         return ys[0]
-    index = 1
-    while index < len(xs) - 1 and x > xs[index]:
-        index += 1
+    index = bracket(xs, x)
     x0, x1, y0, y1 = xs[index - 1], xs[index], ys[index - 1], ys[index]
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
@@ -151,9 +157,7 @@ def interpolate_signed(xs, ys, x):
     """Log-linear between neighbours of one sign, for currents that grow exponentially with temperature."""
     if len(xs) == 1:
         return ys[0]
-    index = 1
-    while index < len(xs) - 1 and x > xs[index]:
-        index += 1
+    index = bracket(xs, x)
     y0, y1 = ys[index - 1], ys[index]
     if y0 * y1 <= 0:
         return interpolate(xs, ys, x)
