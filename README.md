@@ -50,6 +50,7 @@ the plan that are not met, are listed in `signoff/pending`.
 | Run | Command |
 |---|---|
 | C5 | `.ci/run` on a clean clone of commit 89e09f6 with an empty HOME, which runs `signoff run` on signoff/ll_core.toml and signoff/lumen_leak.toml |
+| C6 | `.ci/run` on a clean clone of commit e73d6f4 with an empty HOME |
 | SP1 | `make spread` at commit 7d1d31e |
 
 signoff's own tables (build/signoff/NAME/spec/table.md) print "met on the schematic" for the rows
@@ -61,7 +62,7 @@ the benches as simulated from their SPICE netlists. The ll_core in those runs is
 |---|---|---|---|
 | Log ratio falls at each temperature step, typical (function_typical) | at least 0.02 | 0.0871 | extracted |
 | The same at every corner (function_corners) | at least 0.02 | 0.0871 (tt) to 0.0918 (ff) | extracted |
-| The extracted core alone, tt, ss, ff (function_drawn) | at least 0.02 | 0.0871, 0.0881, 0.0917 | extracted |
+| The extracted core alone, tt, ss, ff (function_drawn) | at least 0.02 | 0.0871, 0.0881, 0.0917 (C6: 0.0870, 0.0881, 0.0917) | extracted |
 | Error after trim at 20 and 90 C, 0 to 100 C (error_trimmed) | within 2.0 C | 1.97 C at ff; 0.68 C at best | extracted |
 | Mismatch, mean and 3 sigma, 1.08 V, 30 samples, 0 C | within 2.5 C | 0.90 to 1.61 C | extracted |
 | The same at 50 C | within 2.5 C | -1.48 to -0.76 C | extracted |
@@ -112,7 +113,9 @@ Other figures:
 C5 took 30.8 minutes on this machine's 8 cores. The spec stage of signoff/lumen_leak.toml took
 21 minutes and its three faults 6.5 minutes. The conversion decks start their transient with uic,
 which made each extracted case about four times as fast (doc/failures.rst, "Bench time on the
-extracted core").
+extracted core"). C6 took 25.8 minutes, after core_sweep (signoff/ll_core.toml) also started with
+uic. Every figure of signoff/lumen_leak.toml in C6 is the same as in C5; function_drawn moved by
+less than 4e-5.
 
 ## Use
 
