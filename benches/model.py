@@ -31,6 +31,7 @@ REFERENCE_DRAIN = 0.2
 # the detector runs time both trips from this sense level, above either detector's reach
 START_LEVEL = 0.45
 RELEASE = 16.384e-6
+SWEEP_LOOP = re.compile(r"^foreach celsius .*$", re.M)
 NOISE_BAND = (1.0, 1e9)
 
 
@@ -545,19 +546,23 @@ def sense_capacitor(netlist):
 # the extracted core and the model at the sweep's temperatures
 
 def core_deck(celsius):
+    """The core's own sweep bench, narrowed to one temperature, so that the six run side by side."""
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     # the drawn core comes extracted in the netlist; a schematic run may have to build it from its leaves
     extra = [] if DRAWN_CORE.search(netlist.read_text()) else [ROOT / "circuit" / "ll_core.sp"]
-    return deck(template("model_core.sp", {"CELSIUS": celsius, "RELEASE": RELEASE}), extra)
+    text, loops = SWEEP_LOOP.subn(f"foreach celsius {celsius}", (BENCHES / "core_sweep.sp").read_text())
+    if loops != 1:
+        raise Failed(f"core_sweep.sp: {loops} temperature loops, not one")
+    return deck(text, extra)
 
 
 def spice_windows(log, celsius):
     found = values(log)
     windows = []
-    for level in (0, 1):
-        window = found.get(f"window{level}")
+    for name in (f"t0_{celsius}c", f"tb_{celsius}c"):
+        window = found.get(name)
         if window is None or not window > 0:
-            raise Failed(f"core at {celsius} C: no window for level {level}")
+            raise Failed(f"core at {celsius} C: no {name}")
         windows.append(window)
     return windows
 

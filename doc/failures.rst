@@ -191,7 +191,9 @@ same fallback left M1's current 0.7% high at tt, 0 C. Every deck of the model be
 to 1e-15 S, which gives the same result as 1e-13 S. Its core decks later took the conversion
 bench's start, supplies ramped from 0 V and uic, so they have no operating point at all. With uic
 the lower detector's output rose for a moment during the supply ramp and stopped the run at once,
-so the stop on the lower trip is now set only after the release.
+so the stop on the lower trip is now set only after the release. Without an operating point gmin
+no longer mattered (lnR within 8e-5 of core_sweep's, which keeps the default, at tt, ss and ff),
+so the model bench now runs core_sweep's own deck, one temperature a deck.
 
 Detectors fitted on the schematic leaves
 ----------------------------------------

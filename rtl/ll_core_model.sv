@@ -254,9 +254,8 @@ module ll_core_model (
 
     // a detector's effective trip on sense: its level tap, an offset, and its delay times the slope
     function automatic real trip_level(input int which, input real slope, input real temperature);
-        if (which == 0)
-            return polynomial(UPPER, temperature) + on_block(UPPER_OFFSET, temperature) - slope * on_block(UPPER_DELAY, temperature);
-        return polynomial(LOWER, temperature) + on_block(LOWER_OFFSET, temperature) - slope * on_block(LOWER_DELAY, temperature);
+        return polynomial(which ? LOWER : UPPER, temperature) + on_block(which ? LOWER_OFFSET : UPPER_OFFSET, temperature)
+               - slope * on_block(which ? LOWER_DELAY : UPPER_DELAY, temperature);
     endfunction
 
     // sense from its precharge level down past both trips, in voltage steps, with m1's gate pulled by
@@ -264,7 +263,8 @@ module ll_core_model (
     task automatic discharge(input int level, output real upper_at, output real lower_at);
         real temperature, volts, seconds, slope, lag, bias, fast, slow, tau;
         real step, middle, gate, current, total, delta, decay, previous, threshold, shot;
-        bit  upper_done, lower_done;
+        real trip_at [2];
+        bit  tripped [2];
         temperature = celsius;
         bias = level ? polynomial(BIAS, temperature) : 0.0;
         fast = on_block(level ? PULLB_FAST : PULL0_FAST, temperature);
@@ -275,11 +275,11 @@ module ll_core_model (
         seconds = 0.0;
         slope = 0.0;
         lag = 0.0;
-        upper_done = 1'b0;
-        lower_done = 1'b0;
-        upper_at = 0.0;
-        lower_at = 0.0;
-        while (volts > FLOOR && !lower_done) begin
+        for (int which = 0; which < 2; which++) begin
+            tripped[which] = 1'b0;
+            trip_at[which] = 0.0;
+        end
+        while (volts > FLOOR && !tripped[1]) begin
             step = volts > FINE_BELOW + 1e-12 ? (volts - FINE_BELOW < COARSE_STEP ? volts - FINE_BELOW : COARSE_STEP) : FINE_STEP;
             middle = volts - step / 2.0;
             gate = bias + fast * slope + lag;
@@ -295,24 +295,20 @@ module ll_core_model (
             lag = lag * decay + slow * slope * (1.0 - decay);
             previous = volts;
             volts = volts - step;
-            if (!upper_done) begin
-                threshold = trip_level(0, -slope, temperature);
-                if (volts <= threshold) begin
-                    upper_at = seconds + delta * (previous < threshold ? 0.0 : (previous - threshold) / step);
-                    upper_done = 1'b1;
+            for (int which = 0; which < 2; which++)
+                if (!tripped[which]) begin
+                    threshold = trip_level(which, -slope, temperature);
+                    if (volts <= threshold) begin
+                        trip_at[which] = seconds + delta * (previous < threshold ? 0.0 : (previous - threshold) / step);
+                        tripped[which] = 1'b1;
+                    end
                 end
-            end
-            if (!lower_done) begin
-                threshold = trip_level(1, -slope, temperature);
-                if (volts <= threshold) begin
-                    lower_at = seconds + delta * (previous < threshold ? 0.0 : (previous - threshold) / step);
-                    lower_done = 1'b1;
-                end
-            end
             seconds = seconds + delta;
         end
-        if (!upper_done || !lower_done)
+        if (!tripped[0] || !tripped[1])
             $fatal(1, "ll_core_model: no trip at %0.1f C, level %0d", temperature, level);
+        upper_at = trip_at[0];
+        lower_at = trip_at[1];
     endtask
 
     // pins

@@ -24,7 +24,7 @@ def test_wrdata_table_keeps_the_scale_and_each_vector(tmp_path):
 
 def test_template_with_a_field_left_fails():
     with pytest.raises(model.Failed):
-        model.template("model_core.sp", {"CELSIUS": 20})
+        model.template("model_trip.sp", {"CELSIUS": 20})
 
 
 def test_polynomial_and_interpolation():

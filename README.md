@@ -115,7 +115,10 @@ C5 took 30.8 minutes on this machine's 8 cores. The spec stage of signoff/lumen_
 which made each extracted case about four times as fast (doc/failures.rst, "Bench time on the
 extracted core"). C6 took 25.8 minutes, after core_sweep (signoff/ll_core.toml) also started with
 uic. Every figure of signoff/lumen_leak.toml in C6 is the same as in C5; function_drawn moved by
-less than 4e-5.
+less than 4e-5. After C6 the model bench runs core_sweep's own deck, one temperature a deck, in
+place of a copy of it, and `signoff sim signoff/lumen_leak.toml model` then gave model_err_c of
+0.089 (tt), 0.042 (ss), 0.139 (ff), 0.026 (sf) and 0.098 C (fs), each within 3e-4 C of C5, with
+quant_step_c unchanged.
 
 ## Use
 
