@@ -6,7 +6,7 @@ KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl logic spread datasheet-plots sweep unit test layout layout-plot crossings flow clean
+.PHONY: all rtl logic spread datasheet-plots sweep unit test layout layout-plot crossings ripple flow clean
 
 all: rtl layout
 
@@ -50,6 +50,10 @@ CROSSINGS := ss_cold,ff_hot_low,ff_wcs,ss_bcs
 crossings: rtl layout
 	for bench in core_sweep trip_pair sense_other m1_ic; do \
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; done
+
+# ripple on vdd and vref during conversions at 100 c, typical and fast, outside ci
+ripple: rtl layout
+	signoff sim benches/ripple.toml ripple --out build/ripple
 
 # calibration spread at tt: parts trimmed from one and from 16 conversions with the model's shot noise
 spread:

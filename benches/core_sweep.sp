@@ -32,11 +32,15 @@ foreach celsius 0 20 50 75 90 100
     reset
     option temp=$celsius
     * uic skips the op, whose matrix has no capacitors, so Sparse orders the extracted core for the
-    * transient; the lower trip is watched only from the release, because it rises during the ramp
+    * transient; the lower trip is watched only from the release, because it rises during the ramp.
+    * the run then goes on to 0.15 V, because a detector may trip above its tap
     stop when v(pchg_n) > 0.75
     tran 1n 100m 0 10u uic
     delete all
     stop when v(trip_lo) > 0.5
+    resume
+    delete all
+    stop when v(xcore.sense) < 0.15
     resume
     delete all
     meas tran window trig v(trip_hi) val=0.5 rise=1 td=16.384u targ v(trip_lo) val=0.5 rise=1 td=16.384u

@@ -98,8 +98,8 @@ def readings(points, log_ratio):
     for trim in reading.TRIM_POINTS:
         if trim not in ratios:
             raise Failed(f"no conversion at the trim point {trim} C")
-    slope, offset = reading.two_point_trim(ratios)
-    return {celsius: reading.reading_c(ratio, slope, offset) for celsius, ratio in ratios.items()}
+    trim = reading.two_point_trim(ratios)
+    return {celsius: reading.reading_c(ratio, *trim) for celsius, ratio in ratios.items()}
 
 
 def code_ratio(point):
@@ -248,6 +248,7 @@ def figures(results):
             faults.append(f"line_spans_period {corner}")
         if figures[f"logic_err_c_{corner}"] > LOGIC_ERROR_LIMIT_C:
             faults.append(f"logic_error {corner}")
+    figures["err_trimmed_c_max"] = max(figures[f"err_trimmed_c_{corner}"] for corner in CORNERS)
     figures["logic_err_c_max"] = abs(reading.worst(logic_errors))
 
     for suffix in ("", "_no_dither"):
@@ -308,8 +309,8 @@ def spread_errors(sweep, trims, averaged):
         if len(found) < averaged:
             raise Failed(f"{len(found)} noisy conversions at {trim} C, fewer than {averaged}")
         codes[trim] = sum(found[:averaged]) / averaged
-    slope, offset = reading.two_point_trim({trim: lnr(code) for trim, code in codes.items()})
-    return {point["celsius"]: reading.reading_c(code_ratio(point), slope, offset) - point["celsius"] for point in sweep}
+    trim = reading.two_point_trim({celsius: lnr(code) for celsius, code in codes.items()})
+    return {point["celsius"]: reading.reading_c(code_ratio(point), *trim) - point["celsius"] for point in sweep}
 
 
 def three_sigma(values):

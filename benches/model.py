@@ -424,7 +424,7 @@ def bench_current(model, celsius, level):
 def trip_deck(model, celsius, level, drain, netlist):
     core, _ = bench_core(netlist)
     fields = {"CELSIUS": celsius, "CURRENT": bench_current(model, celsius, level), "DRAIN_CAPACITANCE": f"{drain:.6e}",
-              "BENCH_CORE": core, "SEL": f"{level * model.p['vdd']:g}", "RELEASE": RELEASE, "SETTLED": RELEASE + 3e-9,
+              "BENCH_CORE": core, "SEL": f"{model.p['vdd']:g}", "RELEASE": RELEASE, "SETTLED": RELEASE + 3e-9,
               "START": START_LEVEL}
     return deck(template("model_trip.sp", fields))
 

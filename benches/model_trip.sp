@@ -9,7 +9,10 @@ cdrain sense 0 @DRAIN_CAPACITANCE@
 bdischarge sense 0 i=pwl(v(sense),
 @CURRENT@)
 
-* pins through kit buffers, loaded as the controller loads them; release after one precharge of 4096 clk
+* pins through kit buffers, loaded as the controller loads them; release after one precharge of 4096 clk.
+* sel is held high in both runs, because m1 is out and the gate does not matter here, and a low sel
+* would drop sense past the start level at the release; the model starts both discharges at the
+* precharge level
 xbuf_pchg_n pchg_n pchg_n_in vdda 0 sg13g2_buf_2
 xbuf_sel sel sel_in vdda 0 sg13g2_buf_2
 xload_hi load_hi trip_hi vdda 0 sg13g2_buf_1

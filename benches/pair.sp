@@ -8,15 +8,17 @@ xcore vdda 0 vref pchg_n sel trip_hi trip_lo ll_core
 xctrl vdd 0 rst_n test_mode start strobe test_sel pchg_n sel trip_hi trip_lo trip_raw busy done sdo ctrl_io
 
 * core supply of the tile and the reference rise together from 0 V in 10 us; the step source is
-* moved by the tester between the discharges
+* moved by the tester between the discharges, and the ripple sources are zero but in the ripple cases
 vsupply supply_source 0 pwl(0 0 10u {level})
-vstep supply_stepped supply_source 0
+vripple supply_rippled supply_source @VDD_RIPPLE@
+vstep supply_stepped supply_rippled 0
 rvdd supply_stepped vdd 1
 vvdda supply_stepped vdda_meter 0
 rvdda vdda_meter vdda 1
 cdecap supply_stepped 0 100p
 vvref vref_source 0 pwl(0 0 10u {vref})
-rvref vref_source vref 10k
+vvref_ripple vref_rippled vref_source @VREF_RIPPLE@
+rvref vref_rippled vref 10k
 
 * tester pins: the strobe period is the normal precharge of 4096 clk
 vrst rst_source 0 pwl(0 0 15u 0 15.001u {level})
@@ -37,12 +39,13 @@ cdone done 0 2p
 csdo sdo 0 2p
 
 .control
-save v(xcore.vbias) v(pchg_n) v(trip_hi) v(trip_lo) v(trip_raw) v(busy) v(done) v(supply_source) i(vvdda) i(vvref)
+save v(xcore.vbias) v(xcore.sense) v(xcore.vh) v(xcore.vl) v(pchg_n) v(trip_hi) v(trip_lo) v(trip_raw) v(busy) v(done) v(supply_source) i(vvdda) i(vvref)
 option temp=@CELSIUS@
 @SWITCH_ALTER@
 let tmax = 10u
 
-* the tester holds the strobe low from each release to the lower trip, then steps on;
+* the tester holds the strobe low from each release to the lower trip and until sense is below both
+* level taps, because a detector may trip above its tap, then steps on;
 * once the second precharge has begun it selects vbias and, in the step cases, moves the supply
 * The held strobe gets a 1 s period, because a pulse of zero height still sets breakpoints at
 * every edge (four in five timepoints of a conversion at ss, 0 C).
@@ -60,6 +63,9 @@ delete all
 stop when v(trip_raw) < 0.3
 resume
 delete all
+stop when v(xcore.sense) < 0.15
+resume
+delete all
 alter @vstrobe[pulse] = [ 0 $&high 20e-6 1e-9 1e-9 8.192e-6 16.384e-6 ]
 stop when v(pchg_n) < 0.3
 resume
@@ -74,6 +80,9 @@ stop when v(trip_raw) > 0.75
 resume
 delete all
 stop when v(trip_raw) < 0.3
+resume
+delete all
+stop when v(xcore.sense) < 0.15
 resume
 delete all
 alter @vstrobe[pulse] = [ 0 $&high 20e-6 1e-9 1e-9 8.192e-6 16.384e-6 ]
@@ -99,6 +108,15 @@ meas tran low1 when v(trip_lo)=0.6 rise=1 from=$&release1
 meas tran t0_@LABEL@ trig v(trip_hi) val=0.6 rise=1 td=$&release0 targ v(trip_lo) val=0.6 rise=1 td=$&release0
 meas tran tb_@LABEL@ trig v(trip_hi) val=0.6 rise=1 td=$&release1 targ v(trip_lo) val=0.6 rise=1 td=$&release1
 print t0_@LABEL@ tb_@LABEL@
+
+* the windows that sense itself takes between the two level taps, for the detectors' share of the error
+meas tran upper0 find v(xcore.vh) at=$&release0
+meas tran lower0 find v(xcore.vl) at=$&release0
+meas tran ideal0_@LABEL@ trig v(xcore.sense) val=$&upper0 fall=1 td=$&release0 targ v(xcore.sense) val=$&lower0 fall=1 td=$&release0
+meas tran upper1 find v(xcore.vh) at=$&release1
+meas tran lower1 find v(xcore.vl) at=$&release1
+meas tran ideal1_@LABEL@ trig v(xcore.sense) val=$&upper1 fall=1 td=$&release1 targ v(xcore.sense) val=$&lower1 fall=1 td=$&release1
+print ideal0_@LABEL@ ideal1_@LABEL@
 
 * trip_raw pulse widths against the analog windows
 meas tran raw0_@LABEL@ trig v(trip_raw) val=$&half rise=1 td=$&release0 targ v(trip_raw) val=$&half fall=1 td=$&release0

@@ -12,9 +12,11 @@ import reading
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DRAWN_SWITCH = "0.4u"
 WEAK_SWITCH = "1.6u"
-FAILURE = re.compile(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open|no such command", re.M)
-# a case that stops on 'timestep too small' is run again with these solver tolerances, in turn,
-# because convergence at picoampere currents depends on them; each run keeps its own log
+FAILURE = re.compile(r"^\s*(Error: time reversal|Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open|no such command", re.M)
+# a case that stops on 'timestep too small', or on a time step that the controller's co-simulation
+# refuses to take back, is run again with these solver tolerances, in turn, because both depend on
+# the time steps that they give; each run keeps its own log
+RETRIED = re.compile(r"Timestep too small|time reversal")
 RETRY_OPTIONS = ["", "chgtol=1e-17", "abstol=1e-16", "chgtol=1e-18"]
 DRAWN_CORE = re.compile(r"^\s*\.subckt\s+ll_core\s", re.M | re.I)
 
@@ -30,6 +32,16 @@ CASES = {
 }
 
 
+# ripple on a pin from the release of the first discharge on, at 100 C where the discharges are fastest:
+# 20 mV on VDD and 1 mV on VREF, each at three frequencies, against clean conversions
+QUIET = ("0", "0")
+RIPPLE_START = 16.384e-6
+RIPPLES = {f"{pin}_{name}": (f"sin(0 {amplitude} {hertz:g} {RIPPLE_START:g})", "0")[::1 if pin == "vdd" else -1]
+           for pin, amplitude in (("vdd", 0.02), ("vref", 0.001))
+           for name, hertz in (("100k", 1e5), ("1m", 1e6), ("10m", 1e7))}
+CASES["ripple"] = ([(f"{temp}c", temp, None, 0.0, DRAWN_SWITCH) for temp in (20, 90, 100)]
+                   + [(label, 100, None, 0.0, DRAWN_SWITCH, waves) for label, waves in RIPPLES.items()])
+
 KINDS = (*CASES, "convert")
 
 
@@ -40,7 +52,7 @@ def cases(kind):
     return CASES[kind]
 
 
-def deck(label, celsius, level, step, switch_length, options):
+def deck(label, celsius, level, step, switch_length, options, ripple=QUIET):
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     lines = [f"lumen-leak conversion {label}",
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
@@ -54,7 +66,8 @@ def deck(label, celsius, level, step, switch_length, options):
     body = (ROOT / "benches" / "pair.sp").read_text()
     # the alter erases the kit's mismatch draw of the switch length, so only the weak case has it
     alter = "" if switch_length == DRAWN_SWITCH else f"alter @n.xcore.xpre.xmp.nsg13_hv_pmos[l] = {switch_length}"
-    fields = {"LABEL": label, "CELSIUS": f"{celsius:g}", "STEP": f"{step:g}", "SWITCH_ALTER": alter}
+    fields = {"LABEL": label, "CELSIUS": f"{celsius:g}", "STEP": f"{step:g}", "SWITCH_ALTER": alter,
+              "VDD_RIPPLE": ripple[0], "VREF_RIPPLE": ripple[1]}
     for name, value in fields.items():
         body = body.replace(f"@{name}@", value)
     lines.append(body)
@@ -81,20 +94,20 @@ def run(kind, folder):
         return "".join(pool.map(lambda case: run_case(folder, *case), todo))
 
 
-def run_case(folder, label, celsius, level, step, switch_length):
+def run_case(folder, label, celsius, level, step, switch_length, ripple=QUIET):
     for attempt, options in enumerate(RETRY_OPTIONS):
         path = folder / f"case_{label}{'_retry' * bool(attempt)}{attempt or ''}.sp"
-        path.write_text(deck(label, celsius, level, step, switch_length, options))
+        path.write_text(deck(label, celsius, level, step, switch_length, options, ripple))
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         path.with_suffix(".log").write_text(log)
         found = FAILURE.search(log)
         if not (done.returncode or found):
             break
-        if not found or "Timestep too small" not in found[0] or attempt == len(RETRY_OPTIONS) - 1:
+        if not found or not RETRIED.search(found[0]) or attempt == len(RETRY_OPTIONS) - 1:
             raise reading.Missing(f"case {label}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {path.with_suffix('.log')}")
     text = f"retries_{label} = {attempt}\n"
-    text += "\n".join(line for line in log.splitlines() if line.startswith(("t0_", "tb_", "raw0_", "raw1_", "vbias_excursion_", "vref_load_ua_", "vref_change_na_", "conv_time_ms_", "iavg_ua_"))) + "\n"
+    text += "\n".join(line for line in log.splitlines() if line.startswith(("t0_", "tb_", "ideal0_", "ideal1_", "raw0_", "raw1_", "vbias_excursion_", "vref_load_ua_", "vref_change_na_", "conv_time_ms_", "iavg_ua_"))) + "\n"
     return text
 
 

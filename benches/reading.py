@@ -1,5 +1,6 @@
 """Readings from the trip times that the benches print: log ratio, trim and error."""
 
+import collections
 import math
 import re
 
@@ -8,6 +9,17 @@ SWEEP_TEMPS = (0, 20, 50, 75, 90, 100)
 TRIM_POINTS = (20, 90)
 GAIN_POINT = 50
 NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+# the reading is T = A/lnR + B + C/lnR^2 in kelvin, with C = c0 + c1 (A - reference); the one-point
+# reading keeps B and C fixed and takes A from 50 C
+Curve = collections.namedtuple("Curve", "c0 c1 reference")
+OnePoint = collections.namedtuple("OnePoint", "offset curvature")
+FLAT = Curve(0.0, 0.0, 0.0)
+
+# fitted by python3 benches/curvature.py over the sweep of the extracted core at tt, ss and ff and its 30
+# mismatch samples (run S2 in the readme); sf and fs were left out of the fit
+CURVE = Curve(c0=-778.3858, c1=-2.276117, reference=1589.278)
+ONE_POINT = OnePoint(offset=-81.80573, curvature=-868.686)
 
 
 class Missing(Exception):
@@ -38,19 +50,34 @@ def log_ratio(t0, tb):
     return math.log(t0 / tb)
 
 
-def two_point_trim(lnr, low=TRIM_POINTS[0], high=TRIM_POINTS[1]):
-    """A and B of T = A/lnR + B in kelvin, through the readings at low and high (Celsius)."""
-    slope = (high - low) / (1 / lnr[high] - 1 / lnr[low])
-    return slope, low + ZERO_C - slope / lnr[low]
+def two_point_trim(lnr, low=TRIM_POINTS[0], high=TRIM_POINTS[1], curve=None):
+    """A, B and C of the reading in kelvin, through the readings at low and high (Celsius)."""
+    curve = CURVE if curve is None else curve
+    fixed = curve.c0 - curve.c1 * curve.reference
+
+    # C is linear in A, so the difference of the two trim equations is a linear equation in A
+    inverse = 1 / lnr[high] - 1 / lnr[low]
+    square = 1 / lnr[high] ** 2 - 1 / lnr[low] ** 2
+    slope = ((high - low) - fixed * square) / (inverse + curve.c1 * square)
+    curvature = fixed + curve.c1 * slope
+
+    offset = low + ZERO_C - slope / lnr[low] - curvature / lnr[low] ** 2
+    return slope, offset, curvature
 
 
-def reading_c(lnr, slope, offset):
-    return slope / lnr + offset - ZERO_C
+def reading_c(lnr, slope, offset, curvature=0.0):
+    return slope / lnr + offset + curvature / lnr ** 2 - ZERO_C
 
 
-def gain_trim(lnr, point=GAIN_POINT):
-    """A of T = A/lnR in kelvin, through the reading at one point."""
-    return (point + ZERO_C) * lnr[point]
+def one_point_trim(lnr, point=GAIN_POINT, constants=None):
+    """A, B and C of the one-point reading in kelvin, with B and C fixed and A through the reading at one point."""
+    offset, curvature = ONE_POINT if constants is None else constants
+    slope = (point + ZERO_C - offset - curvature / lnr[point] ** 2) * lnr[point]
+    return slope, offset, curvature
+
+
+def errors_c(lnr, trim):
+    return {temp: reading_c(ratio, *trim) - temp for temp, ratio in lnr.items()}
 
 
 def worst(numbers):
@@ -78,24 +105,47 @@ def rises(text, low=0.3, high=0.7):
     return count
 
 
+def sweep_ratios(found):
+    return {temp: log_ratio(need(found, f"t0_{temp}c"), need(found, f"tb_{temp}c")) for temp in SWEEP_TEMPS}
+
+
 def sweep(found, waveforms):
-    lnr = {temp: log_ratio(need(found, f"t0_{temp}c"), need(found, f"tb_{temp}c")) for temp in SWEEP_TEMPS}
+    lnr = sweep_ratios(found)
     figures = {f"lnr_{temp}c": lnr[temp] for temp in SWEEP_TEMPS}
     figures["lnr_step_min"] = min(lnr[low] - lnr[high] for low, high in zip(SWEEP_TEMPS, SWEEP_TEMPS[1:]))
-    slope, offset = two_point_trim(lnr)
-    errors = {temp: reading_c(lnr[temp], slope, offset) - temp for temp in SWEEP_TEMPS}
+
+    errors = errors_c(lnr, two_point_trim(lnr))
     figures |= {f"err_{temp}c": errors[temp] for temp in SWEEP_TEMPS}
     figures["err_abs_max_c"] = abs(worst(errors.values()))
-    gain = gain_trim(lnr)
-    figures["err1_abs_max_c"] = abs(worst([gain / lnr[temp] - ZERO_C - temp for temp in SWEEP_TEMPS]))
-    figures["vbias_excursion_max_uv"] = 1e6 * max(abs(need(found, f"vbias_excursion_{temp}c")) for temp in SWEEP_TEMPS)
+    plain = errors_c(lnr, two_point_trim(lnr, curve=FLAT))
+    figures |= {f"plain_err_{temp}c": plain[temp] for temp in SWEEP_TEMPS}
+    figures["plain_err_abs_max_c"] = abs(worst(plain.values()))
+    figures["err1_abs_max_c"] = abs(worst(errors_c(lnr, one_point_trim(lnr)).values()))
+
     labels = [f"{temp}c" for temp in SWEEP_TEMPS]
+    detector = detector_errors(found, labels)
+    figures |= {f"detector_error_pct_{label}": detector[label] for label in labels}
+    figures["detector_error_pct_max"] = abs(worst(detector.values()))
+    figures["vbias_excursion_max_uv"] = 1e6 * max(abs(need(found, f"vbias_excursion_{temp}c")) for temp in SWEEP_TEMPS)
     figures["raw_width_err_pct_max"] = max(raw_width_errors(found, labels))
     figures |= reference_pin(found, labels)
+
     pulses = [rises(waveforms(f"raw_{temp}c.txt")) for temp in SWEEP_TEMPS]
     figures |= {f"raw_pulses_{temp}c": count for temp, count in zip(SWEEP_TEMPS, pulses)}
     figures["raw_pulse_faults"] = sum(count != 2 for count in pulses)
     return figures
+
+
+def detector_errors(found, labels):
+    """The detectors' share of the ratio error: trip windows against SENSE's own times between the taps, in percent."""
+    shares = {}
+    for label in labels:
+        times = [need(found, f"{name}_{label}") for name in ("t0", "ideal0", "tb", "ideal1")]
+        if min(times) <= 0:
+            raise Missing(f"a time at {label} is not positive ({', '.join(f'{time:g}' for time in times)})")
+        first, ideal_first, second, ideal_second = times
+        shares[label] = 100 * math.log((first / ideal_first) / (second / ideal_second))
+    return shares
 
 
 def raw_width_errors(found, labels):
@@ -115,15 +165,16 @@ def reference_pin(found, labels):
 
 def supply(found):
     """Trim at 1.2 V from the 20 and 90 C pairs, then the shift of the 50 C reading."""
-    lnr = {temp: log_ratio(need(found, f"t0_{temp}c"), need(found, f"tb_{temp}c")) for temp in (20, 90)}
-    slope, offset = two_point_trim(lnr)
-    reference = reading_c(log_ratio(need(found, "t0_1v20"), need(found, "tb_1v20")), slope, offset)
-    figures = {}
-    for name in ("1v08", "1v32"):
-        figures[f"shift_{name}_c"] = reading_c(log_ratio(need(found, f"t0_{name}"), need(found, f"tb_{name}")), slope, offset) - reference
+    lnr = {temp: log_ratio(need(found, f"t0_{temp}c"), need(found, f"tb_{temp}c")) for temp in TRIM_POINTS}
+    trim = two_point_trim(lnr)
+
+    def read(name):
+        return reading_c(log_ratio(need(found, f"t0_{name}"), need(found, f"tb_{name}")), *trim)
+
+    reference = read("1v20")
+    figures = {f"shift_{name}_c": read(name) - reference for name in ("1v08", "1v32")}
     figures["shift_abs_max_c"] = abs(worst([figures["shift_1v08_c"], figures["shift_1v32_c"]]))
-    for name in ("down", "up"):
-        figures[f"step_{name}_c"] = reading_c(log_ratio(need(found, f"t0_step_{name}"), need(found, f"tb_step_{name}")), slope, offset) - reference
+    figures |= {f"step_{name}_c": read(f"step_{name}") - reference for name in ("down", "up")}
     figures["step_shift_abs_max_c"] = abs(worst([figures["step_down_c"], figures["step_up_c"]]))
     return figures
 
@@ -138,6 +189,26 @@ def precharge(found):
     return {"lnr_shift_pct_max": abs(worst(shifts))}
 
 
+def ripple(found):
+    """Shift of the 100 C reading with ripple on a pin (cases named PIN_FREQUENCY), trimmed from clean
+    conversions at 20 and 90 C."""
+    labels = sorted(name[3:] for name in found if re.match(r"t0_v(dd|ref)_", name))
+    if not labels:
+        raise Missing("no ripple case")
+    lnr = {temp: log_ratio(need(found, f"t0_{temp}c"), need(found, f"tb_{temp}c")) for temp in TRIM_POINTS}
+    trim = two_point_trim(lnr)
+
+    def read(name):
+        return reading_c(log_ratio(need(found, f"t0_{name}"), need(found, f"tb_{name}")), *trim)
+
+    reference = read("100c")
+    figures = {f"shift_{label}_c": read(label) - reference for label in labels}
+    for pin in sorted({label.split("_")[0] for label in labels}):
+        figures[f"{pin}_ripple_shift_abs_max_c"] = abs(worst([figures[f"shift_{label}_c"] for label in labels
+                                                              if label.startswith(pin + "_")]))
+    return figures
+
+
 def convert(found):
     """One conversion at the normal phase lengths."""
     figures = {name: need(found, f"{name}_conv") for name in ("conv_time_ms", "iavg_ua", "t0", "tb")}
@@ -149,12 +220,13 @@ def figures(kind, text, waveforms):
     found = values(text)
     if kind == "sweep":
         return sweep(found, waveforms)
-    return {"supply": supply, "precharge": precharge, "convert": convert}[kind](found)
+    return {"supply": supply, "precharge": precharge, "convert": convert, "ripple": ripple}[kind](found)
 
 
 def table(found, figures):
-    """The reading table of a sweep: trip times, log ratio and trimmed error at each temperature."""
-    lines = ["  T (C)           t0 (s)           tB (s)     lnR   error (C)"]
+    """The reading table of a sweep: trip times, log ratio, and the error after trim with and without the curvature term."""
+    lines = ["  T (C)           t0 (s)           tB (s)     lnR   error (C)   A/lnR+B (C)"]
     for temp in SWEEP_TEMPS:
-        lines.append(f"{temp:7d} {found[f't0_{temp}c']:16.9e} {found[f'tb_{temp}c']:16.9e} {figures[f'lnr_{temp}c']:7.4f} {figures[f'err_{temp}c']:11.3f}")
+        lines.append(f"{temp:7d} {found[f't0_{temp}c']:16.9e} {found[f'tb_{temp}c']:16.9e} {figures[f'lnr_{temp}c']:7.4f}"
+                     f" {figures[f'err_{temp}c']:11.3f} {figures[f'plain_err_{temp}c']:13.3f}")
     return "\n".join(lines) + "\n"

@@ -22,8 +22,8 @@ vsense sense_source 0 pwl(0 {vdd} 2u {vdd} 3u 0.5 8u 0.5 {8u + 0.5/slope} 0)
 rsense sense_source sense 1k
 
 .control
-* c_s of 121 fF with the detector inputs and wiring, near enough for the slope
-let c_sense = 130e-15
+* c_s and the drop capacitor, 1.54 pF, with the detector inputs and wiring, near enough for the slope
+let c_sense = 1.57e-12
 set worst = 0
 foreach celsius 0 100
   option temp=$celsius

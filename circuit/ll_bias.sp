@@ -53,21 +53,23 @@ xrb47 B47 B46 VSS rhigh w=0.5u l=7u
 xrb48 VREF B47 VSS rhigh w=0.5u l=7u
 
 * detector string: 48 units of twice the length, 2.0 Mohm (0.6 uA at tt). the levels only have to hold
-* still during a conversion: vl 6/48 (150 mV), vbn 11/48 (275 mV), vh 12/48 (300 mV)
+* still during a conversion: vl 7/48 (175 mV), vbn 11/48 (275 mV), vh 13/48 (325 mV). vh is kept low for
+* the upper detector's headroom at 1.08 v, and vl high enough that the lower trip, lag included, stays
+* 4 kT/q above m1's source at 100 c
 xrd1 D1 VSS VSS rhigh w=0.5u l=14u
 xrd2 D2 D1 VSS rhigh w=0.5u l=14u
 xrd3 D3 D2 VSS rhigh w=0.5u l=14u
 xrd4 D4 D3 VSS rhigh w=0.5u l=14u
 xrd5 D5 D4 VSS rhigh w=0.5u l=14u
-xrd6 VL D5 VSS rhigh w=0.5u l=14u
-xrd7 D7 VL VSS rhigh w=0.5u l=14u
-xrd8 D8 D7 VSS rhigh w=0.5u l=14u
+xrd6 D6 D5 VSS rhigh w=0.5u l=14u
+xrd7 VL D6 VSS rhigh w=0.5u l=14u
+xrd8 D8 VL VSS rhigh w=0.5u l=14u
 xrd9 D9 D8 VSS rhigh w=0.5u l=14u
 xrd10 D10 D9 VSS rhigh w=0.5u l=14u
 xrd11 VBN D10 VSS rhigh w=0.5u l=14u
-xrd12 VH VBN VSS rhigh w=0.5u l=14u
-xrd13 D13 VH VSS rhigh w=0.5u l=14u
-xrd14 D14 D13 VSS rhigh w=0.5u l=14u
+xrd12 D12 VBN VSS rhigh w=0.5u l=14u
+xrd13 VH D12 VSS rhigh w=0.5u l=14u
+xrd14 D14 VH VSS rhigh w=0.5u l=14u
 xrd15 D15 D14 VSS rhigh w=0.5u l=14u
 xrd16 D16 D15 VSS rhigh w=0.5u l=14u
 xrd17 D17 D16 VSS rhigh w=0.5u l=14u

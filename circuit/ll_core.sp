@@ -2,6 +2,7 @@
 .subckt ll_core VDDA VSS VREF PCHG_N SEL TRIP_HI TRIP_LO
 xbias VREF VSS VBIAS VH VL VBN ll_bias
 xpre VDDA PCHG_N SENSE ll_precharge
+xdrop VDDA VSS PCHG_N SEL SENSE ll_drop
 xsense SENSE GATE VSS ll_sense
 xsel VDDA VSS SEL VBIAS GATE ll_gate_select
 xhi VDDA VSS SENSE VH VBN TRIP_HI ll_trip

@@ -1,10 +1,10 @@
 * sense node and leakage device
 .subckt ll_sense SENSE GATE VSS
-* leakage device: l=0.25u keeps the inversion coefficient at vbias under 0.05 at ff, 100 c and clear of
-* the junction floor that sets in below l=0.2u at ss, 0 c. w=4.5u keeps every mismatch sample's conversion
-* at ss, 0 c, 1.08 v under 30 ms; tb at ff, 100 c then falls below the 0.1 us floor, which gives way first.
-* two fingers halve the drain on sense
-xm1 SENSE GATE VSS VSS sg13_lv_nmos w=4.5u l=0.25u ng=2
-* sense capacitor, 121 fF: ten times the parasitics on sense
-xcs SENSE VSS cap_cmim w=9u l=9u
+* leakage device: l=0.27u keeps the inversion coefficient at vbias under 0.05 at ff, 100 c, and has a
+* quarter less spread of current over corners and temperature than l=0.25u. w=9u for matching, because
+* the slowest mismatch sample at ss, 0 c sets the conversion time. two fingers keep one drain on sense
+xm1 SENSE GATE VSS VSS sg13_lv_nmos w=9u l=0.27u ng=2
+* sense capacitor, 0.50 pF; with the drop capacitor 1.57 pF, so the slowest mismatch sample at ss, 0 c
+* finishes in about 23 ms
+xcs SENSE VSS cap_cmim w=18.25u l=18.25u
 .ends ll_sense

@@ -4,7 +4,7 @@
 * bias mirror from vdda
 xbias bias VBN VSS VSS sg13_lv_nmos w=0.6u l=4u ; about 200 nA at tt from the 275 mV tap
 xbias_diode bias bias VDDA VDDA sg13_lv_pmos w=0.5u l=2u
-xhead_source head bias VDDA VDDA sg13_lv_pmos w=1.5u l=2u ; three times the bias, long for a flat current
+xhead_source head bias VDDA VDDA sg13_lv_pmos w=2u l=2u ; four times the bias: at the trip the input and the follower carry two each
 
 * input pmos source node: one gate drop above the level tap, so the trip sits near the tap
 xhead_follow VSS REF head head sg13_hv_pmos w=2u l=0.4u ; same device as the input

@@ -342,3 +342,134 @@ the present bias current), and their figures are quoted as found.
      - minor
      - Comments updated.
      - convert bench (conversion_time, mismatch_finishing).
+
+Review of the drawn core
+------------------------
+
+The drawn core, the model, the controller and the flow were read as a design review (numbers 17
+to 23 of the plan's review). Each finding below names the fix made and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The error after trim was 1.97 C at ff, 0 C (2.08 C through the code), one bow at every
+       corner. M1's own DC ratio over the window gives most of it: n falls by about 1.3% from 0 to
+       50 C, and T = A/lnR + B cannot follow.
+     - serious
+     - The reading is T = A/lnR + B + C/lnR², A and B from the 20 and 90 C trim, C = c0 +
+       c1 (A - A_tt) with fixed c0 and c1 fitted on the tt, ss and ff sweeps and the 30 mismatch
+       samples (benches/curvature.py).
+     - sweep prints err_abs_max_c with the reading and plain_err_abs_max_c without the term. Own
+       rows error_margin (sweep) and error_margin_code (logic bench), 1.0 C.
+   * - 18
+     - The detectors lagged on the fast discharge, up to -4.7% of the ratio at ff, 100 C, and the
+       lower trip fell to 58 mV, where M1's current has rolled off. Ramps (detector_window) did not
+       show it.
+     - serious
+     - Slower hot discharges (tB at ff, 100 C from 47 ns to about 0.15 us), the taps at 175 and
+       325 mV, and a head current of four times the bias, so the input and its follower carry
+       equal currents at the trip. The lower trip at ff, 100 C is about 160 mV, over 4 kT/q.
+     - Own row detector_error (sweep, every corner, 0.3%). Open: the lag on the fast slope is
+       still up to 1.4% at ff, 100 C.
+   * - 19
+     - The pass at ff depended on TRIP_HI coupled to VL in the bus channel (1.76 fF). Without it ff
+       read 2.30 C.
+     - serious
+     - Trip outputs routed away from the level nets and SENSE with supply tracks between.
+     - Own row trip_coupling (couplings bench on the extraction, 0.1 fF).
+   * - 20
+     - VBIAS was pulled 624 uV at ff, 100 C by M1's drain overlap, in proportion to the slope.
+     - serious
+     - Slower hot discharges. A cascode on M1's drain was not taken: the lower trip at 175 mV
+       leaves no room for both the cascode and M1 to stay saturated. A wider M1 (for matching)
+       doubles the overlap again.
+     - Own row vbias_excursion (sweep, every corner, 20 uV). Open.
+   * - 21
+     - 74% of the conversion at ss, 0 C was the untimed fall from VDDA to V_H, and the slowest
+       mismatch sample took 28.1 ms.
+     - serious
+     - ll_drop takes SENSE to about a third of VDDA at the first release, and the time won went
+       into the window.
+     - mismatch_finishing (convert, 30 samples); the sweep prints tB at 100 C.
+   * - 22
+     - The locked row stability had no loop to measure.
+     - minor
+     - The row left the lock; a feedback amplifier added later brings its row.
+     - None needed.
+   * - 23
+     - Nothing gates the controller's clock (6.2 mW at typical with no activity).
+     - serious
+     - Not part of this change. Clock gating, power-down and a smaller controller come next.
+     - Open.
+
+Review of the release drop and the slower discharge
+---------------------------------------------------
+
+The changed blocks (ll_drop, ll_sense, ll_bias and ll_trip) were reviewed on the schematic before
+they were drawn, by a reviewer who read only the specification, the plan and those blocks. The
+reviewer ran core_sweep at ss, ff and fs, hand decks at every process at 1.08 V, 40 mismatch
+samples at tt, 1.08 V, 0 and 100 C, and normal-mode repeats at ff, 100 C. Those runs used the
+first cut of the change (taps at 200, 275 and 350 mV, drop capacitor 1.54 pF, C_S 0.73 pF), and
+their figures are quoted as found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 1.08 V the drop landed 15 to 17 mV above the upper trip, and in 6 of 40 mismatch
+       samples at 0 C (and 6 of 40 at 100 C) TRIP_HI rose 48 to 200 ns after the release, so
+       the first window started at the drop. One such sample moved 1.97 C over the supply range.
+     - serious
+     - V_H tap lowered to 325 mV. The drop now lands at 0.357 V at 1.08 V, 45 to 55 mV above the
+       upper trip at every process at 0 and 100 C (core_sweep with --at vdd=1.08 on the
+       schematic).
+     - mismatch rows (30 samples at 1.08 V, extracted) and detector_error, since a trip at the
+       release makes the first window longer than SENSE's own.
+   * - R2
+     - VBIAS is pulled -264 uV on average in the second window at ff, 100 C, 1.32 V.
+     - serious
+     - As 20. Open.
+     - Own row vbias_excursion. Open.
+   * - R3
+     - At fs, 1.32 V the lower detector trips about 5 mV above its tap, core_sweep stopped at
+       TRIP_LO before SENSE reached the tap, and its figures were not printed.
+     - serious
+     - core_sweep runs on to SENSE at 0.15 V, and the conversion bench holds the strobe until
+       SENSE is below 0.15 V, so SENSE crosses both taps in every run.
+     - core_sweep at every corner; sweep (detector_error) at every corner.
+   * - R4
+     - The upper detector's head sat at 1.00 V at ss, 0 C, 1.08 V, leaving its head source 78 mV,
+       and its head current was 0.92 of the lower detector's (0.70 at fs).
+     - serious
+     - V_H tap lowered from 350 to 325 mV. Wider input devices were not taken in this change.
+     - detector_error at every corner.
+   * - R5
+     - The level taps move more in the second discharge than in the first (VH +834 against
+       +241 uV at the upper trip, ff, 100 C), part of the detectors' share at ff.
+     - minor
+     - None yet.
+     - detector_error. Open.
+   * - R6
+     - The strings draw 1.61 uA at tt, 27 C against the plan's 1.5 uA line, and the detectors
+       1.61 uA at every time, IDLE included.
+     - minor
+     - Figures stated in the README. The 4 uA row holds. Power-down comes next.
+     - supply_current.
+   * - R7
+     - Comments gave tB at ff, 100 C and the drop's margin from the wrong runs.
+     - minor
+     - Comments corrected.
+     - None needed.

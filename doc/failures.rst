@@ -226,3 +226,62 @@ A bench of trip_raw through the kit's sg13g2_IOPadOut4mA stopped on "timestep to
 pad's antenna diode at the first edge, at tt, ss and ff, with the project's tolerances, with
 abstol 1e-12, with reltol 1e-3 and with trapezoidal integration. The pad skew in the datasheet
 is taken from the kit's Liberty tables of that pad instead.
+
+An accidental coupling that hid part of the error
+-------------------------------------------------
+
+The drawn core passed error_trimmed at ff (1.97 C) only because the Metal4 bus channel ran TRIP_HI
+two tracks from VL. The extraction held 1.76 fF from TRIP_HI to VL, 0.64 fF from TRIP_LO to VL and
+0.56 fF from TRIP_HI to VH. The TRIP_HI edge lifted VL by about 3.5 mV, which decays with the tap's
+0.1 us time constant, so on the fast second discharge the lower detector tripped early. With that
+capacitor removed from the extraction the ff error was 2.30 C. The trip outputs are now routed
+away from the level nets and SENSE with supply tracks between, and the own row trip_coupling
+holds every coupling from a trip output to VH, VL, VBN, VBIAS, VREF or SENSE under 0.1 fF
+(couplings bench on the extraction).
+
+Untimed fall from VDDA
+----------------------
+
+74% of the conversion at ss, 0 C (13.9 of 18.9 ms) was the fall of SENSE from VDDA to V_H, which
+is not timed. M1's current rises with its drain voltage, but not enough to make the 0.8 V fall
+short against the 0.15 V window. The hot discharges could not be made slower without missing the
+conversion time. ll_drop now takes SENSE from VDDA to about a third of VDDA at the release of the
+first discharge through a capacitor whose lower plate falls, and M1 and the sense capacitance were
+resized for a window about three times as long (tB at ff, 100 C from 47 ns to 0.17 us on the
+schematic, signoff sim of core_sweep).
+
+Detectors tripping below their taps
+-----------------------------------
+
+With the drop in place the first discharge at ss, 0 C still took 4.75 ms from the release to the
+upper trip, for a fall of 60 mV to the tap (signoff sim of convert on the schematic). Each detector
+tripped 40 mV below its tap at ss, 0 C and 64 mV below at ff, 100 C, so the lower trip at ff,
+100 C sat at 82 mV, under 4 kT/q. At the trip the input PMOS carried twice the bias current and its
+follower once, so the input needed a larger source-gate voltage than the follower that set its
+source. The head current is now four times the bias, so both carry two at the trip, and the taps
+moved up by two units (V_L 200 mV, V_H 350 mV). The trips now sit 2 to 21 mV below the taps, and
+the lower trip at ff, 100 C is at 179 mV (core_sweep on the schematic).
+
+Detector bias tripled
+---------------------
+
+To shorten the detectors' lag on the fast discharge, the bias device was made three times as wide.
+The detectors then tripped above their taps (the upper at up to 0.47 V at ff, 100 C), the log ratio
+at 100 C fell to 2.1, and the analog current at tt, 27 C reached 6.39 uA against 4 uA (core_sweep
+and convert on the schematic). The bias device was set back to w=0.6u.
+
+Co-simulation time reversal
+---------------------------
+
+One of 30 mismatch samples of the convert bench at ss, 0 C stopped with "time reversal in Icarus
+Shim VPI", when ngspice took back a time step across a controller event. The conversion runner
+now runs such a case again with the next solver tolerances, as it does for "timestep too small",
+and reports the retries.
+
+Finger width and the inversion coefficient
+------------------------------------------
+
+M1 at w=9u, l=0.3u in two fingers gave an inversion coefficient of 0.053 at ff, 100 C (m1_ic on the
+schematic), where w=4.5u in two fingers had given 0.039 at the same length, because the wider
+fingers carry more current at the same gate voltage. The length was cut to 0.27u (0.040), and the
+capacitors were resized for the lower current.

@@ -195,28 +195,38 @@ GS_RISERS = {"SELB": 0, "GND_ON": 2, "BIAS_ON": 4, "BIAS_ON_N": 5, "BIAS_LATE": 
 GS_LOCAL = ["SELB", "GND_ON", "BIAS_ON", "BIAS_ON_N", "BIAS_LATE", "GND_ON_N", "GND_LATE", "GATE"]
 
 
-def gate_select():
-    cell = ly.create_cell("ll_gate_select")
-    table = {row[0]: row for row in GATE_SELECT}
-    tracks = {c: dict(t) for c, t in GS_TRACKS.items()}
+def logic_tracks(channels, local):
+    tracks = {c: dict(t) for c, t in channels.items()}
     for c in "bu":
         y = tracks[c].pop("local")
-        tracks[c].update({net: y for net in GS_LOCAL})
-    yn, yp, x0, pitch = 2.4, 6.3, 2.0, 1.2
-    risers = {net: x0 + i * pitch for net, i in GS_RISERS.items()}
-    ch = Channels(cell, tracks, risers)
-    for i, (n, p) in enumerate(GS_COLUMNS):
+        tracks[c].update({net: y for net in local})
+    return tracks
+
+
+def columns(cell, ch, table, pairs, x0, pitch, yn, yp):
+    # an nmos under a pmos on one poly line, the gate contact on its own track between the rows
+    for i, (n, p) in enumerate(pairs):
         xc = x0 + i * pitch
         mn = Mos(cell, table[n], xc, yn, "top", "gate")
         mp = Mos(cell, table[p], xc, yp, "bottom", "gate")
         ch.sd(mn, "b", -1)
         ch.sd(mp, "u", +1)
         wire(cell, "GatPoly", xc, mn.gate[3], xc, mp.gate[1], 0.13)
-        yc = tracks["m"][mn.g]
+        yc = ch.tracks["m"][mn.g]
         box(cell, "GatPoly", xc - 0.155, yc - 0.155, xc + 0.155, yc + 0.155)
         box(cell, "Cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
         via(cell, xc, yc, 0, 1)
         ch.xs.setdefault(("m", mn.g), []).append(xc)
+
+
+def gate_select():
+    cell = ly.create_cell("ll_gate_select")
+    table = {row[0]: row for row in GATE_SELECT}
+    tracks = logic_tracks(GS_TRACKS, GS_LOCAL)
+    yn, yp, x0, pitch = 2.4, 6.3, 2.0, 1.2
+    risers = {net: x0 + i * pitch for net, i in GS_RISERS.items()}
+    ch = Channels(cell, tracks, risers)
+    columns(cell, ch, table, GS_COLUMNS, x0, pitch, yn, yp)
     # thick-oxide switches: the pmos sit 0.8 um right of the nmos so that their gate wires pass each other
     xs = x0 + 8 * pitch + 1.5
     for i, (n, p) in enumerate(GS_SWITCHES):
@@ -248,11 +258,62 @@ def gate_select():
                   "VDDA": ("Metal2", edge, tracks["u"]["VDDA"])}
     return cell
 
+
+# ll_drop (circuit/ll_drop.sp): name, model, drain, gate, source, w, l
+DROP = [
+    ("xdn1", "sg13_lv_nmos", "PCHG_B", "PCHG_N", "VSS", 0.15, 0.13),
+    ("xdp1", "sg13_lv_pmos", "PCHG_B", "PCHG_N", "VDDA", 0.3, 0.13),
+    ("xdn2", "sg13_lv_nmos", "PCHG_D", "PCHG_B", "VSS", 0.15, 0.13),
+    ("xdp2", "sg13_lv_pmos", "PCHG_D", "PCHG_B", "VDDA", 0.3, 0.13),
+    ("xkn1", "sg13_lv_nmos", "KICK", "PCHG_D", "VSS", 0.5, 0.13),
+    ("xkn2", "sg13_lv_nmos", "KICK", "SEL", "VSS", 0.5, 0.13),
+    ("xkp1", "sg13_lv_pmos", "KICK_P", "SEL", "VDDA", 0.5, 0.13),
+    ("xkp2", "sg13_lv_pmos", "KICK", "PCHG_D", "KICK_P", 0.5, 0.13),
+]
+DROP_CAP = (26.25, 26.25)  # xck SENSE KICK cap_cmim w l
+# columns from sel on the left to pchg_n on the right, laid out as in ll_gate_select
+DROP_COLUMNS = [("xkn2", "xkp1"), ("xkn1", "xkp2"), ("xdn2", "xdp2"), ("xdn1", "xdp1")]
+DROP_TRACKS = {"b": {"VSS": 0.9, "local": 1.5},
+               "m": {"SEL": 3.15, "PCHG_B": 3.15, "PCHG_D": 3.75, "PCHG_N": 3.75},
+               "u": {"local": 7.2, "VDDA": 7.8, "KICK_P": 8.4}}
+DROP_RISERS = {"KICK": 1, "PCHG_D": 2, "PCHG_B": 3}
+
+
+def drop():
+    # the logic sits under the capacitor's upper right corner; kick, its bottom plate, shields the top plate
+    # (sense) from the logic's wires
+    cell = ly.create_cell("ll_drop")
+    table = {row[0]: row for row in DROP}
+    tracks = logic_tracks(DROP_TRACKS, DROP_RISERS)
+    yn, yp, x0, pitch = 2.4, 6.3, 2.0, 1.2
+    risers = {net: x0 + i * pitch for net, i in DROP_RISERS.items()}
+    ch = Channels(cell, tracks, risers)
+    columns(cell, ch, table, DROP_COLUMNS, x0, pitch, yn, yp)
+    m = tap(cell, "ntap1", 0.0, yp)
+    ch.pin("u", "VDDA", (m[0] + m[2]) / 2, m[3])
+    m = tap(cell, "ptap1", 0.0, yn, anchor="top")
+    ch.pin("b", "VSS", (m[0] + m[2]) / 2, m[1])
+    right = x0 + 3 * pitch + 1.0
+    box(cell, "pSD", x0 - 0.6, yp - 0.3, x0 + 3 * pitch + 0.6, yp + 0.8)
+    box(cell, "NWell", -0.24, yp - 0.62, right, yp + 1.12)
+    w, l = DROP_CAP
+    x, y = right + 0.5 - w, 9.6 - l
+    pcell(cell, "cmim", {"w": f"{w}u", "l": f"{l}u"}, x, y)
+    via(cell, risers["KICK"], y + l + 0.3, 2, 4)
+    ch.rise["KICK"] = y + l + 0.3
+    ch.reach = {("m", "SEL"): [0.0], ("m", "PCHG_N"): [right], ("b", "VSS"): [right], ("u", "VDDA"): [0.0]}
+    ch.draw()
+    cell.ports = {"SEL": ("Metal2", 0.0, tracks["m"]["SEL"]), "PCHG_N": ("Metal2", right, tracks["m"]["PCHG_N"]),
+                  "VSS": ("Metal2", right, tracks["b"]["VSS"]), "VDDA": ("Metal2", 0.0, tracks["u"]["VDDA"])}
+    cell.cap = (x, y, x + w, y + l)
+    return cell
+
+
 # ll_trip (circuit/ll_trip.sp): name, model, drain, gate, source, w, l
 TRIP = [
     ("xbias", "sg13_lv_nmos", "bias", "VBN", "VSS", 0.6, 4),
     ("xbias_diode", "sg13_lv_pmos", "bias", "bias", "VDDA", 0.5, 2),
-    ("xhead_source", "sg13_lv_pmos", "head", "bias", "VDDA", 1.5, 2),
+    ("xhead_source", "sg13_lv_pmos", "head", "bias", "VDDA", 2, 2),
     ("xhead_follow", "sg13_hv_pmos", "VSS", "REF", "head", 2, 0.4),
     ("xin_p", "sg13_hv_pmos", "stage", "IN", "head", 2, 0.4),
     ("xarm", "sg13_lv_nmos", "stage", "stage_n", "foot", 0.3, 0.13),
@@ -273,7 +334,7 @@ TRIP_ROWS = {"a": [("xkeep_in", 6.0, False), ("xin_p", 9.0, False), ("xhead_foll
              "n": [("xbias", 1.0, False), ("xstarve", 6.5, False), ("xarm", 12.0, True), ("xinv_n", 13.6, False),
                    ("xout_n", 15.2, False)],
              "p": [("xbias_diode", 1.8, False), ("xhead_source", 5.0, True), ("xinv_p", 9.0, False),
-                   ("xout_p", 11.8, False)]}
+                   ("xout_p", 17.4, False)]}
 # the tracks of each channel from the bottom: a under the ring, c over it (the keeper's sources and drains),
 # g the gates of k and n, d the sources and drains of n and the gates of p, u the sources and drains of p;
 # nets in one group share a track, their spans being apart
@@ -282,7 +343,10 @@ TRIP_TRACKS = {"a": [["stage", "VSS"], ["keep", "head"]], "c": [["keep"], ["VSS"
                "d": [["VSS"], ["foot", "OUT"], ["bias"], ["stage"], ["stage_n"]],
                "u": [["VDDA"], ["bias", "head"], ["stage_n"], ["OUT"]]}
 TRIP_RISERS = {"VBN": 1.8, "bias": 2.6, "VDDA": 5.0, "keep": 7.4, "stage": 8.1, "head": 12.5, "stage_n": 13.4,
-               "VSS": 14.2, "REF": 14.9, "OUT": 16.0}
+               "VSS": 14.2, "REF": 14.9, "OUT": 16.3}
+# vss risers up to the channel beside the output riser, from the keeper's vss track; with the vss riser they
+# keep the level riser away from stage_n and from the output
+TRIP_SHIELDS = (15.6, 17.0)
 TRIP_WIDTH = 20.0
 
 
@@ -336,7 +400,7 @@ def trip():
     # tap's nBuLay in a sliver (NBL.a)
     m = tap(cell, "ntap1", 13.6, yp, l=max(1.0, max(b[3] for b in p) - yp))
     ch.pin("u", "VDDA", (m[0] + m[2]) / 2, m[3])
-    box(cell, "NWell", p[0][0] - 0.31, yp - 0.62, m[2] + 0.24, max(b[3] for b in p) + 0.31)
+    box(cell, "NWell", p[0][0] - 0.31, yp - 0.62, p[3][2] + 0.31, max(b[3] for b in p) + 0.31)
     box(cell, "pSD", p[0][0] - 0.18, yp - 0.3, p[1][2] + 0.18, p[1][3] + 0.3)
     # head capacitor over the nmos and pmos rows: bottom plate on the vss riser, top plate out to the head riser
     w, l = TRIP_HEAD_CAP
@@ -346,7 +410,11 @@ def trip():
     yi = y + l / 2
     box(cell, "TopMetal1", TRIP_RISERS["head"], yi - 0.82, x + 1.0, yi + 0.82)
     via(cell, TRIP_RISERS["head"], yi, 2, 5)
-    ch.rise.update({"VSS": y, "head": yi, "REF": TRIP_TOP, "OUT": TRIP_TOP, "VDDA": TRIP_TOP, "VBN": TRIP_TOP})
+    ch.rise.update({"VSS": TRIP_TOP, "head": yi, "REF": TRIP_TOP, "OUT": TRIP_TOP, "VDDA": TRIP_TOP, "VBN": TRIP_TOP})
+    yc = TRIP_TRACK_Y["c"]["VSS"]
+    for x in TRIP_SHIELDS:
+        via(cell, x, yc, 1, 2)
+        wire(cell, "Metal3", x, yc, x, TRIP_TOP)
     # the guard ring's upper side across the cell, and vss from it to the channel above
     tap(cell, "ptap1", 0.0, TRIP_RING - 0.3, w=TRIP_WIDTH, l=0.6)
     xv = TRIP_WIDTH - 1.5
@@ -355,37 +423,44 @@ def trip():
     ch.reach = {("c", "VSS"): [xv]}
     ch.draw()
     cell.ports = {"IN": ("Metal2", (devs["xin_p"].gate[0] + devs["xin_p"].gate[2]) / 2, TRIP_TRACK_Y["s"]["IN"])}
-    cell.ports.update({net: ("Metal3", TRIP_RISERS[net], TRIP_TOP) for net in ("REF", "OUT", "VDDA", "VBN")})
-    cell.ports["VSS"] = ("Metal1", xv, TRIP_RING)
+    cell.ports.update({net: ("Metal3", TRIP_RISERS[net], TRIP_TOP) for net in ("REF", "OUT", "VDDA", "VBN", "VSS")})
+    cell.ports.update({f"SHIELD{i}": ("Metal3", x, TRIP_TOP) for i, x in enumerate(TRIP_SHIELDS)})
+    cell.ports["RING"] = ("Metal1", xv, TRIP_RING)
     return cell
 
 
 # ll_bias (circuit/ll_bias.sp): two strings of 48 equal rhigh units from vss (node 0) to vref (node 48), each in
 # one row with a dummy unit at both ends; the taps are the nodes between units
-BIAS_STRINGS = {"d": {"w": 0.5, "l": 14, "taps": {6: "VL", 11: "VBN", 12: "VH"}},  # xrd1 to xrd48, the lower row
+BIAS_STRINGS = {"d": {"w": 0.5, "l": 14, "taps": {7: "VL", 11: "VBN", 13: "VH"}},  # xrd1 to xrd48, the lower row
                 "b": {"w": 0.5, "l": 7, "taps": {5: "VBIAS"}}}  # xrb1 to xrb48
 BIAS_UNITS, BIAS_PITCH = 48, 1.4
 # decoupling capacitors over the strings, each with its top plate's exit below it: net, w, l, left edge of the
-# MIM and the x of its riser; xcvh and xcvl stand in the top cell (CORE_CAPS)
+# MIM and the x of its exit; xcvh and xcvl stand in the top cell (CORE_CAPS)
 BIAS_CAPS = [("VBIAS", 36, 36, 0.6, 2.35), ("VBN", 30, 30, 38.8, 40.95)]
-# tracks under (u) and over (o) each row, nearest first, and the risers that take each net to the lower edge
-BIAS_TRACKS = {"du": ["VSS", "VREF", "VH", "VL"], "do": ["VBN"], "bu": ["VSS", "VREF"], "bo": ["VBIAS"]}
-BIAS_RISERS = {"VSS": -1.5, "VBIAS": 2.35, "VH": 5.15, "VL": 24.75, "VBN": 40.95, "VREF": 70.95}
+# tracks under (u) and over (o) each row, nearest first, to which bias_plan adds each tap on the side of its
+# node (odd nodes are at the upper end); the risers take each net to the lower edge, and vl and vbn leave left
+# of the upper detector's output, so that they come down to the detectors without crossing a trip output
+BIAS_TRACKS = {"du": ["VSS", "VREF"], "do": [], "bu": ["VSS", "VREF"], "bo": []}
+BIAS_RISERS = {"VSS": -1.5, "VBIAS": 2.35, "VH": 5.15, "VL": 17.8, "VBN": 20.6, "VREF": 70.95}
 BIAS_BOTTOM = -4.0
 
 
 def bias_plan():
     # the lower string starts at y = 0
+    sides = {c: list(nets) for c, nets in BIAS_TRACKS.items()}
+    for key, string in BIAS_STRINGS.items():
+        for k, net in sorted(string["taps"].items(), reverse=True):
+            sides[key + ("o" if k % 2 else "u")].append(net)
     rows, tracks, y = {}, {}, 0.0
     for key in ("d", "b"):
-        under = BIAS_TRACKS[key + "u"]
+        under = sides[key + "u"]
         if key != "d":  # clear of the tracks over the string below
             y += 0.6 * (len(under) - 1) + 1.2
         rows[key] = y
         tracks[key + "u"] = {net: y - 1.2 - 0.6 * i for i, net in enumerate(under)}
         y += BIAS_STRINGS[key]["l"] + 1.2
-        tracks[key + "o"] = {net: y + 0.6 * i for i, net in enumerate(BIAS_TRACKS[key + "o"])}
-        y += 0.6 * len(BIAS_TRACKS[key + "o"])
+        tracks[key + "o"] = {net: y + 0.6 * i for i, net in enumerate(sides[key + "o"])}
+        y += 0.6 * len(sides[key + "o"])
     return rows, tracks, y + 1.4
 
 
@@ -428,7 +503,13 @@ def bias():
         yi = ycap - 1.12
         box(cell, "TopMetal1", xr - 0.82, yi, xr + 0.82, ycap + 1.0)
         via(cell, xr, yi, 2, 5)
-        ch.rise[net] = yi
+        if xr == BIAS_RISERS[net]:
+            ch.rise[net] = yi
+            continue
+        c = next(c for c in tracks if net in tracks[c])
+        ch.reach[c, net] = [xr]
+        via(cell, xr, tracks[c][net], 1, 2)
+        wire(cell, "Metal3", xr, tracks[c][net], xr, yi)
     for joint in ((37.0, ycap + 12.0, 38.4, ycap + 16.0), (-1.8, ycap + 20.0, 0.6, ycap + 22.0)):
         box(cell, "Metal5", *joint)  # joins the bottom plates, and takes them to the vss riser
     via(cell, BIAS_RISERS["VSS"], ycap + 21.0, 2, 4)
@@ -448,8 +529,8 @@ def bias():
 
 
 # ll_sense (circuit/ll_sense.sp) and ll_precharge (circuit/ll_precharge.sp): name, model, drain, gate, source, w, l, ng
-SENSE = [("xm1", "sg13_lv_nmos", "SENSE", "GATE", "VSS", 4.5, 0.25, 2)]
-SENSE_CAP = (9, 9)  # xcs SENSE VSS cap_cmim w l
+SENSE = [("xm1", "sg13_lv_nmos", "SENSE", "GATE", "VSS", 9, 0.27, 2)]
+SENSE_CAP = (18.25, 18.25)  # xcs SENSE VSS cap_cmim w l
 PRECHARGE = [("xmp", "sg13_hv_pmos", "SENSE", "PCHG_N", "VDDA", 0.3, 0.4)]
 
 # top-level plan: the two detectors side by side over the sense devices, all inside one guard ring; the gate
@@ -459,13 +540,17 @@ TRIP_GAP = 1.0
 RING = (-0.6, -11.6, 2 * TRIP_WIDTH + TRIP_GAP + 0.6)
 SENSE_Y = TRIP_TRACK_Y["s"]["IN"]  # the sense line continues the detectors' input tracks
 LANES = {"VDDA": -3.4, "VBIAS": -2.6, "VSS": -1.8, "VDDA_R": RING[2] + 0.8}  # Metal3 up the sides
+# Metal4 buses over the detectors: the trip outputs run between two vss buses to the right edge, and no level
+# net crosses them
 BUSES = {net: TRIP_TOP + 0.7 + 0.6 * i
-         for i, net in enumerate(("VDDA", "VBN", "VH", "VL", "VBIAS", "TRIP_HI", "TRIP_LO", "VSS"))}
-GS_AT, BIAS_AT = (-22.0, -5.9), (-18.8, BUSES["VSS"] + 0.6 - BIAS_BOTTOM)
+         for i, net in enumerate(("VDDA", "VH", "VBIAS", "VSS", "TRIP_HI", "TRIP_LO", "VSS_TOP"))}
+GS_AT, BIAS_AT = (-22.0, -5.9), (-18.8, BUSES["VSS_TOP"] + 0.6 - BIAS_BOTTOM)
 # ll_bias's level capacitors, drawn in the top cell: xcvh over the gate selector (its Metal5 bottom plate, on vss,
 # shields what lies under it), xcvl right of the guard ring, so that neither detector has a plate over it;
 # net, w, l, lower left corner of the MIM
 CORE_CAPS = [("VH", 20, 20, (-22.16, -5.4)), ("VL", 20, 20, (43.8, -10.8))]
+# c_s's lower left corner under the ring; ll_drop's capacitor sits 2 um left of it, tops level
+CS_AT = (12.0, RING[1] - 1.9 - SENSE_CAP[1])
 
 
 def place(top, cell, x, y):
@@ -473,12 +558,14 @@ def place(top, cell, x, y):
     return {net: (layer, px + x, py + y) for net, (layer, px, py) in cell.ports.items()}
 
 
-def core(gs, tr, bi):
+def core(gs, tr, bi, dr):
     top = ly.create_cell("ll_core")
     hi = place(top, tr, 0.0, 0.0)
     lo = place(top, tr, TRIP_WIDTH + TRIP_GAP, 0.0)
     g = place(top, gs, *GS_AT)
     b = place(top, bi, *BIAS_AT)
+    drop_x = CS_AT[0] - 2.0 - dr.cap[2]
+    d = place(top, dr, drop_x, CS_AT[1] + SENSE_CAP[1] - dr.cap[3])
     left, bottom, right = RING
     # guard ring: ptap1 strips on three sides, the detectors' strips and a filler between them on the fourth
     tap(top, "ptap1", left, bottom, w=right - left, l=0.6)
@@ -492,7 +579,8 @@ def core(gs, tr, bi):
                            (TRIP_WIDTH - 0.4, TRIP_RING - 0.13, TRIP_WIDTH + TRIP_GAP + 0.4, TRIP_RING + 0.13)):
         box(top, "Metal1", x1, y1, x2, y2)
     ring_y = bottom + 0.3
-    # m1 beside c_s: drain up to the sense line, sources down to the ring, both gates joined below on poly
+    # m1: drain up to the sense line, sources down to the ring, both gates joined below on poly and taken under
+    # the device to the gate selector's output
     m1 = Mos(top, SENSE[0], 5.0, -0.9, "top")
     xd = (m1.strips[1][0] + m1.strips[1][2]) / 2
     sense_xs = [xd, hi["IN"][1], lo["IN"][1]]
@@ -506,18 +594,22 @@ def core(gs, tr, bi):
     box(top, "GatPoly", m1.gates[0][0], yg - 0.155, m1.gates[-1][2], yg + 0.155)
     box(top, "Cont", xd - 0.08, yg - 0.08, xd + 0.08, yg + 0.08)
     box(top, "Metal1", xd - 0.155, yg - 0.155, xd + 0.155, yg + 0.155)
-    gate_y = g["GATE"][2]
+    gate_y, xj = yg - 0.7, m1.activ[0] - 2.5
     stub(top, xd, yg, gate_y)
-    wire(top, "Metal2", g["GATE"][1], gate_y, xd, gate_y)
-    # c_s: top plate (sense) out through TopMetal1 to the sense line, bottom plate to the ring
+    wire(top, "Metal2", g["GATE"][1], g["GATE"][2], xj, g["GATE"][2])
+    wire(top, "Metal2", xj, g["GATE"][2], xj, gate_y)
+    wire(top, "Metal2", xj, gate_y, xd, gate_y)
+    # c_s and the drop capacitor below the ring, their top plates (sense) joined on TopMetal1 and taken up to
+    # the sense line; c_s's bottom plate to the ring
     w, l = SENSE_CAP
-    xc, yc = 8.0, -0.7 - l
+    xc, yc = CS_AT
     pcell(top, "cmim", {"w": f"{w}u", "l": f"{l}u"}, xc, yc)
     xs = xc + w / 2
     box(top, "TopMetal1", xs - 0.82, SENSE_Y, xs + 0.82, yc + l - 1.0)
     via(top, xs, SENSE_Y, 1, 5)
-    via(top, xc - 0.3, yc + 0.3, 0, 4)
-    wire(top, "Metal1", xc - 0.3, yc + 0.3, xc - 0.3, ring_y, 0.3)
+    via(top, xc - 0.3, yc + l + 0.3, 0, 4)
+    wire(top, "Metal1", xc - 0.3, yc + l + 0.3, xc - 0.3, ring_y, 0.3)
+    box(top, "TopMetal1", drop_x + dr.cap[2] - 1.0, yc + 1.5, xc + 1.0, yc + 5.5)
     # precharge switch in its own well with its tap, drain up to the sense line, gate down and out of the ring
     mp = Mos(top, PRECHARGE[0], 31.0, -1.8, "top")
     xd = (mp.strips[0][0] + mp.strips[0][2]) / 2
@@ -534,8 +626,23 @@ def core(gs, tr, bi):
     wire(top, "Metal3", LANES["VDDA_R"], (m[1] + m[3]) / 2, LANES["VDDA_R"], BUSES["VDDA"])
     x, y = gate_pad(top, mp, -1)
     stub(top, x, y, -3.5)
-    wire(top, "Metal2", x, -3.5, x, bottom - 1.0)
+    wire(top, "Metal2", x, -3.5, x, d["PCHG_N"][2])
+    wire(top, "Metal2", x, d["PCHG_N"][2], d["PCHG_N"][1], d["PCHG_N"][2])
     label(top, "Metal2", "PCHG_N", x, bottom - 1.0)
+    # drop logic: sel from the gate selector's input down the left edge, vdda from the left lane, vss to the ring
+    x = g["SEL"][1] - 0.6
+    via(top, x, g["SEL"][2], 1, 2)
+    wire(top, "Metal3", x, g["SEL"][2], x, d["SEL"][2])
+    via(top, x, d["SEL"][2], 1, 2)
+    wire(top, "Metal2", x, d["SEL"][2], d["SEL"][1], d["SEL"][2])
+    wire(top, "Metal3", LANES["VDDA"], d["VDDA"][2], LANES["VDDA"], g["VDDA"][2])
+    via(top, LANES["VDDA"], d["VDDA"][2], 1, 2)
+    wire(top, "Metal2", LANES["VDDA"], d["VDDA"][2], d["VDDA"][1], d["VDDA"][2])
+    x = d["VSS"][1] + 0.3
+    wire(top, "Metal2", d["VSS"][1], d["VSS"][2], x, d["VSS"][2])
+    via(top, x, d["VSS"][2], 1, 2)
+    wire(top, "Metal3", x, d["VSS"][2], x, ring_y)
+    via(top, x, ring_y, 0, 2)
     # the sense line: both detectors' inputs, m1's drain, c_s and the precharge switch
     wire(top, "Metal2", min(sense_xs), SENSE_Y, max(sense_xs), SENSE_Y)
     # gate selector: vss to the ring, vdda, vbias and vss up the lanes on its right
@@ -549,17 +656,26 @@ def core(gs, tr, bi):
     wire(top, "Metal2", g["SEL"][1] - 0.6, g["SEL"][2], g["SEL"][1], g["SEL"][2])
     label(top, "Metal2", "SEL", g["SEL"][1] - 0.6, g["SEL"][2])
     # the bus channel: every Metal3 end that reaches it drops a via onto its bus
-    drops = {"VDDA": [LANES["VDDA"], LANES["VDDA_R"], hi["VDDA"][1], lo["VDDA"][1]],
-             "VBN": [hi["VBN"][1], lo["VBN"][1]], "VH": [hi["REF"][1]], "VL": [lo["REF"][1]],
-             "VBIAS": [LANES["VBIAS"]], "TRIP_HI": [hi["OUT"][1]], "TRIP_LO": [lo["OUT"][1]], "VSS": [LANES["VSS"]]}
-    for net, port in (("VDDA", hi["VDDA"]), ("VDDA", lo["VDDA"]), ("VBN", hi["VBN"]), ("VBN", lo["VBN"]),
-                      ("VH", hi["REF"]), ("VL", lo["REF"]), ("TRIP_HI", hi["OUT"]), ("TRIP_LO", lo["OUT"])):
+    shields = [t[port] for t in (hi, lo) for port in ("VSS", "SHIELD0", "SHIELD1")]
+    drops = {"VDDA": [LANES["VDDA"], LANES["VDDA_R"], hi["VDDA"][1], lo["VDDA"][1]], "VH": [hi["REF"][1]],
+             "VBIAS": [LANES["VBIAS"]], "VSS": [LANES["VSS"]] + [port[1] for port in shields],
+             "TRIP_HI": [hi["OUT"][1]], "TRIP_LO": [lo["OUT"][1]], "VSS_TOP": [LANES["VSS"]]}
+    for net, port in [("VDDA", hi["VDDA"]), ("VDDA", lo["VDDA"]), ("VH", hi["REF"]), ("TRIP_HI", hi["OUT"]),
+                      ("TRIP_LO", lo["OUT"])] + [("VSS", port) for port in shields]:
         wire(top, "Metal3", port[1], port[2], port[1], BUSES[net])
-    for net in ("VBN", "VH", "VL", "VBIAS", "VSS"):
+    wire(top, "Metal3", LANES["VSS"], BUSES["VSS"], LANES["VSS"], BUSES["VSS_TOP"])
+    for net in ("VH", "VBIAS", "VSS"):
         wire(top, "Metal3", b[net][1], b[net][2], b[net][1], BUSES[net])
         drops[net].append(b[net][1])
-    # level capacitors: top plates up through TopMetal1 to islands on Metal3 wires up to the vh riser of ll_bias
-    # and the vl bus, bottom plates to the vss lane and to the ring's corner
+    # vbn straight down onto the upper detector's riser, and across on Metal4 at the foot of both risers
+    wire(top, "Metal3", b["VBN"][1], b["VBN"][2], hi["VBN"][1], hi["VBN"][2])
+    y = TRIP_TRACK_Y["g"]["VBN"]
+    for t in (hi, lo):
+        via(top, t["VBN"][1], y, 2, 3)
+    wire(top, "Metal4", hi["VBN"][1], y, lo["VBN"][1], y)
+    # level capacitors: top plates up through TopMetal1, bottom plates to the vss lane and to the ring's corner;
+    # vh's top plate onto the riser of ll_bias, vl's down to a Metal4 wire that takes vl under the detectors'
+    # outputs to the lower detector's level riser, over their vss tracks
     xl = CORE_CAPS[1][3][0] + 2.2
     for (net, w, l, (x, y)), xr in zip(CORE_CAPS, (b["VH"][1], xl)):
         pcell(top, "cmim", {"w": f"{w}u", "l": f"{l}u"}, x, y)
@@ -570,21 +686,26 @@ def core(gs, tr, bi):
     wire(top, "Metal3", b["VH"][1], y + CORE_CAPS[0][2] + 1.12, b["VH"][1], BUSES["VH"])
     via(top, LANES["VSS"], y + 10.0, 2, 4)
     x, y = CORE_CAPS[1][3]
-    wire(top, "Metal3", xl, y + CORE_CAPS[1][2] + 1.12, xl, BUSES["VL"])
-    drops["VL"].append(xl)
+    yl = TRIP_TRACK_Y["c"]["VSS"]
+    wire(top, "Metal3", xl, y + CORE_CAPS[1][2] + 1.12, xl, yl)
+    via(top, xl, yl, 2, 3)
+    wire(top, "Metal3", b["VL"][1], b["VL"][2], b["VL"][1], yl)
+    via(top, b["VL"][1], yl, 2, 3)
+    via(top, lo["REF"][1], yl, 2, 3)
+    wire(top, "Metal4", b["VL"][1], yl, xl, yl)
     box(top, "Metal5", right - 0.6, bottom, x, bottom + 0.6)
     via(top, right - 0.3, ring_y, 0, 4)
-    edge = b["VREF"][1] + 2.0
+    edge = x + CORE_CAPS[1][1] + 0.6
     for net, xs in drops.items():
         for x in xs:
             via(top, x, BUSES[net], 2, 3)
-        wire(top, "Metal4", min(xs), BUSES[net], edge if net.startswith("TRIP") else max(xs), BUSES[net])
+        end = edge if net in ("TRIP_HI", "TRIP_LO", "VSS", "VSS_TOP") else max(xs)
+        wire(top, "Metal4", min(xs), BUSES[net], end, BUSES[net])
     for net in ("VDDA", "VSS"):
         label(top, "Metal4", net, min(drops[net]), BUSES[net])
     for net in ("TRIP_HI", "TRIP_LO"):
         label(top, "Metal4", net, edge, BUSES[net])
-    wire(top, "Metal3", b["VREF"][1], b["VREF"][2], b["VREF"][1], b["VREF"][2] - 1.0)
-    label(top, "Metal3", "VREF", b["VREF"][1], b["VREF"][2] - 1.0)
+    label(top, "Metal3", "VREF", b["VREF"][1], b["VREF"][2])
     return top
 
 
@@ -604,9 +725,9 @@ def write_plot(gds, png):
 if globals().get("plot"):
     write_plot(GDS, plot)
 else:
-    gs, tr, bi = gate_select(), trip(), bias()
-    BLOCKS = {"ll_gate_select": gs, "ll_trip": tr, "ll_bias": bi}
-    core(gs, tr, bi)
+    gs, tr, bi, dr = gate_select(), trip(), bias(), drop()
+    BLOCKS = {"ll_gate_select": gs, "ll_trip": tr, "ll_bias": bi, "ll_drop": dr}
+    core(gs, tr, bi, dr)
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     if globals().get("block"):  # a block alone, labelled, for its own check in a scratch configuration
         for net, (layer, x, y) in BLOCKS[block].ports.items():

@@ -18,8 +18,15 @@ GAIN = 1200.0
 TB_NS = 200.0
 
 
+def law_lnr(celsius):
+    """lnR at which the reading, with its curvature at A = GAIN and no offset, gives celsius exactly."""
+    curvature = reading.CURVE.c0 + reading.CURVE.c1 * (GAIN - reading.CURVE.reference)
+    kelvin = celsius + reading.ZERO_C
+    return (GAIN + math.sqrt(GAIN ** 2 + 4 * curvature * kelvin)) / (2 * kelvin)
+
+
 def ideal_point(celsius, code_shift=0.0):
-    ratio = math.exp(GAIN / (celsius + reading.ZERO_C))
+    ratio = math.exp(law_lnr(celsius))
     code = round(512 * math.log2(ratio) + code_shift)
     return {"celsius": float(celsius), "code": code, "overflow": 0, "r0": 1, "rb": 8,
             "window0_ns": TB_NS * ratio, "windowb_ns": TB_NS, "taps": 29}
@@ -115,6 +122,29 @@ def test_parse_fails_on_a_garbled_line_or_a_missing_end():
         logic.parse("check done_pulse 20.00 pass\n", "sweep")
     with pytest.raises(logic.Failed):
         logic.parse("end of test reset\n", "sweep")
+
+
+def results_with(shifts):
+    """Parsed runs of the whole bench from ideal points, with code shifts at some corners' sweeps."""
+    results = {f"sweep_{corner}_0": {"conversions": sweep(shifts.get(corner)), "raw": [], "checks": [], "unknown": None}
+               for corner in logic.CORNERS}
+    for suffix in ("", "_no_dither"):
+        results[f"trim_ff{suffix}"] = {"conversions": [ideal_point(20), ideal_point(90)], "checks": []}
+        for index in range(logic.FINE_SPLIT):
+            fine = [ideal_point(99.5 + (index + 2 * step) / 100) for step in range(26) if index + 2 * step <= 50]
+            results[f"fine_ff{suffix}_{index}"] = {"conversions": fine, "checks": []}
+    results["test_mode"] = {"raw": [{"count": 100, "width_ns": 400.0, "period_ns": 4.0}], "checks": []}
+    results["reset"] = {"unknown": 0, "checks": []}
+    return results
+
+
+def test_err_trimmed_max_is_the_worst_corner():
+    figures, _ = logic.figures(results_with({"ss": {50: -40}, "fs": {75: 60}}))
+    corners = [figures[f"err_trimmed_c_{corner}"] for corner in logic.CORNERS]
+    assert figures["err_trimmed_c_max"] == max(corners)
+    assert figures["err_trimmed_c_max"] == figures["err_trimmed_c_fs"]
+    assert figures["err_trimmed_c_fs"] > figures["err_trimmed_c_ss"] > 1.0
+    assert figures["err_trimmed_c_tt"] < 0.2
 
 
 def test_trim_point_missing_fails():

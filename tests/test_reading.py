@@ -10,12 +10,24 @@ import reading  # noqa: E402
 IDEAL_GAIN = 1200.0
 
 
+def law_curvature(slope=IDEAL_GAIN, curve=None):
+    curve = curve or reading.CURVE
+    return curve.c0 + curve.c1 * (slope - curve.reference)
+
+
+def law_lnr(celsius, slope=IDEAL_GAIN, offset=0.0, curvature=None):
+    """lnR at which T = A/lnR + B + C/lnR^2 reads celsius exactly."""
+    curvature = law_curvature(slope) if curvature is None else curvature
+    rise = celsius + reading.ZERO_C - offset
+    return (slope + math.sqrt(slope ** 2 + 4 * curvature * rise)) / (2 * rise)
+
+
 def ideal_log(temps=reading.SWEEP_TEMPS, tb=1e-6):
     lines = []
     for temp in temps:
-        lnr = IDEAL_GAIN / (temp + reading.ZERO_C)
-        lines += [f"t0_{temp}c = {tb * math.exp(lnr):.12e}", f"tb_{temp}c = {tb:.12e}",
-                  f"raw0_{temp}c = {tb * math.exp(lnr):.12e}", f"raw1_{temp}c = {tb:.12e}",
+        t0 = tb * math.exp(law_lnr(temp))
+        lines += [f"t0_{temp}c = {t0:.15e}", f"tb_{temp}c = {tb:.15e}", f"ideal0_{temp}c = {t0:.15e}", f"ideal1_{temp}c = {tb:.15e}",
+                  f"raw0_{temp}c = {t0:.15e}", f"raw1_{temp}c = {tb:.15e}",
                   f"vbias_excursion_{temp}c = 1e-5", f"vref_load_ua_{temp}c = 1.8", f"vref_change_na_{temp}c = 4"]
     return "\n".join(lines)
 
@@ -32,14 +44,28 @@ def two_pulses(name):
     return pulses(2)
 
 
-def test_ideal_law_reads_exactly():
+def test_ideal_law_reads_exactly(monkeypatch):
+    curvature = law_curvature()
+    monkeypatch.setattr(reading, "ONE_POINT", reading.OnePoint(0.0, curvature))
     figures = reading.sweep(reading.values(ideal_log()), two_pulses)
     assert figures["err_abs_max_c"] < 1e-9
     assert figures["err1_abs_max_c"] < 1e-9
-    assert figures["lnr_0c"] == pytest.approx(IDEAL_GAIN / 273.15)
-    assert figures["lnr_step_min"] == pytest.approx(IDEAL_GAIN / 363.15 - IDEAL_GAIN / 373.15)
+    assert figures["detector_error_pct_max"] < 1e-9
+    assert figures["lnr_0c"] == pytest.approx(law_lnr(0))
+    assert figures["lnr_step_min"] == pytest.approx(law_lnr(90) - law_lnr(100))
     assert figures["raw_pulse_faults"] == 0
     assert figures["vbias_excursion_max_uv"] == pytest.approx(10)
+
+
+def test_plain_error_is_the_curvature_term_left_over():
+    figures = reading.sweep(reading.values(ideal_log()), two_pulses)
+    curvature = law_curvature()
+    low, high = (1 / law_lnr(temp) for temp in reading.TRIM_POINTS)
+    for temp in reading.SWEEP_TEMPS:
+        inverse = 1 / law_lnr(temp)
+        expected = -curvature * (inverse - low) * (inverse - high)
+        assert figures[f"plain_err_{temp}c"] == pytest.approx(expected, rel=1e-6, abs=1e-9)
+    assert figures["plain_err_abs_max_c"] == pytest.approx(max(abs(figures[f"plain_err_{temp}c"]) for temp in reading.SWEEP_TEMPS))
 
 
 def test_reading_table():
@@ -47,24 +73,64 @@ def test_reading_table():
     text = reading.table(found, reading.sweep(found, two_pulses))
     assert len(text.splitlines()) == 1 + len(reading.SWEEP_TEMPS)
     assert text.splitlines()[1].split()[0] == "0"
+    assert len(text.splitlines()[1].split()) == 6
 
 
-def test_trim_constants():
-    lnr = {20: IDEAL_GAIN / 293.15, 90: IDEAL_GAIN / 363.15}
-    slope, offset = reading.two_point_trim(lnr)
-    assert slope == pytest.approx(IDEAL_GAIN)
-    assert offset == pytest.approx(0, abs=1e-9)
+def test_trim_gives_back_the_law():
+    curve = reading.Curve(c0=-800.0, c1=-2.0, reference=1600.0)
+    slope, offset = 1650.0, -4.0
+    curvature = law_curvature(slope, curve)
+    assert curvature == pytest.approx(-900.0)
+    lnr = {temp: law_lnr(temp, slope, offset, curvature) for temp in reading.TRIM_POINTS}
+    trim = reading.two_point_trim(lnr, curve=curve)
+    assert trim[0] == pytest.approx(slope, rel=1e-12)
+    assert trim[1] == pytest.approx(offset, abs=1e-9)
+    assert trim[2] == pytest.approx(curvature, rel=1e-12)
+    assert reading.reading_c(law_lnr(50, slope, offset, curvature), *trim) == pytest.approx(50, abs=1e-9)
+
+
+def test_flat_curve_is_the_old_trim():
+    lnr = {20: IDEAL_GAIN / 293.15 + 0.01, 90: IDEAL_GAIN / 363.15}
+    slope = 70 / (1 / lnr[90] - 1 / lnr[20])
+    for curve in (reading.FLAT, reading.Curve(0.0, 0.0, 1234.0)):
+        trim = reading.two_point_trim(lnr, curve=curve)
+        assert trim == pytest.approx((slope, 293.15 - slope / lnr[20], 0.0), rel=1e-12)
+
+
+def test_one_point_trim_reads_its_point():
+    lnr = {50: 3.2}
+    trim = reading.one_point_trim(lnr, constants=reading.OnePoint(-80.0, -900.0))
+    assert trim[1:] == (-80.0, -900.0)
+    assert reading.reading_c(3.2, *trim) == pytest.approx(50, abs=1e-9)
 
 
 def test_short_tb_at_100c_reads_hot_by_the_known_amount():
     found = reading.values(ideal_log())
     found["tb_100c"] *= 0.99
     figures = reading.sweep(found, two_pulses)
-    lnr = IDEAL_GAIN / 373.15 - math.log(0.99)
-    expected = IDEAL_GAIN / lnr - 373.15
+    lnr = law_lnr(100) - math.log(0.99)
+    expected = IDEAL_GAIN / lnr + law_curvature() / lnr ** 2 - 373.15
     assert figures["err_100c"] == pytest.approx(expected, rel=1e-6)
     assert expected < -1.0
     assert figures["err_abs_max_c"] == pytest.approx(abs(expected), rel=1e-6)
+
+
+def test_detector_error_takes_the_largest_in_both_orders():
+    for first, second in ((0.3, -0.5), (0.5, -0.3)):
+        found = reading.values(ideal_log())
+        found["ideal0_20c"] = found["t0_20c"] * math.exp(-first / 100)
+        found["ideal1_75c"] = found["tb_75c"] * math.exp(second / 100)
+        figures = reading.sweep(found, two_pulses)
+        assert figures["detector_error_pct_20c"] == pytest.approx(first)
+        assert figures["detector_error_pct_75c"] == pytest.approx(second)
+        assert figures["detector_error_pct_max"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("change", [("ideal1_50c", "ideal_50c"), ("ideal0_90c = ", "ideal0_90c = x"),
+                                    ("ideal0_0c = ", "ideal0_0c = -")])
+def test_missing_or_bad_ideal_time_fails(change):
+    with pytest.raises(reading.Missing):
+        reading.sweep(reading.values(ideal_log().replace(*change)), two_pulses)
 
 
 def test_swapped_times_fail_the_step():
@@ -188,3 +254,24 @@ def test_reference_pin_takes_the_largest_in_both_orders():
         figures = reading.sweep(found, two_pulses)
         assert figures["vref_change_na_max"] == 17.0
         assert figures["vref_load_ua_max"] == pytest.approx(1.8)
+
+
+def test_ripple_shift_against_the_clean_reading():
+    gain = 1200.0
+    lines = []
+    for label, celsius in (("20c", 20), ("90c", 90), ("100c", 100), ("vdd_1m", 101.0), ("vdd_10m", 99.5),
+                           ("vref_1m", 100.2)):
+        lines += [f"t0_{label} = {math.exp(gain / (celsius + 273.15)) * 1e-7}", f"tb_{label} = 1e-7"]
+    flat = reading.Curve(0.0, 0.0, 0.0)
+    original = reading.CURVE
+    reading.CURVE = flat
+    try:
+        figures = reading.figures("ripple", "\n".join(lines), None)
+    finally:
+        reading.CURVE = original
+    assert figures["shift_vdd_1m_c"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["shift_vdd_10m_c"] == pytest.approx(-0.5, abs=1e-6)
+    assert figures["vdd_ripple_shift_abs_max_c"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["vref_ripple_shift_abs_max_c"] == pytest.approx(0.2, abs=1e-6)
+    with pytest.raises(reading.Missing):
+        reading.figures("ripple", "\n".join(lines[:6]), None)
