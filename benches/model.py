@@ -31,6 +31,8 @@ REFERENCE_DRAIN = 0.2
 # the detector runs time both trips from this sense level, above either detector's reach
 START_LEVEL = 0.45
 RELEASE = 16.384e-6
+# the release drop is over within a few ns; sense is read this long after the release
+DROP_SETTLED = 50e-9
 SWEEP_LOOP = re.compile(r"^foreach celsius .*$", re.M)
 NOISE_BAND = (1.0, 1e9)
 
@@ -224,8 +226,10 @@ class Model:
         return tap + self.table(f"{which}_offset", celsius) - slope * self.table(f"{which}_delay", celsius)
 
 
-def discharge(model, celsius, level, to_floor=False):
-    """Sense from release to below both trips in voltage steps, [(volts, seconds, step middle, m1's amperes there)], and the trip times."""
+def discharge(model, celsius, level, to_floor=False, start=None):
+    """Sense from release to below both trips in voltage steps, [(volts, seconds, step middle, m1's amperes there)], and the trip times.
+
+    The first discharge starts where the release drop leaves sense, the second at the precharge level."""
     p = model.p
     capacitance = p["c_s"]
     bias = model.gate(level, celsius)
@@ -233,7 +237,9 @@ def discharge(model, celsius, level, to_floor=False):
     fast = model.table(f"pull{tag}_fast", celsius)
     slow = model.table(f"pull{tag}_slow", celsius)
     tau = model.table(f"pull{tag}_tau", celsius)
-    volts, seconds, slope, lag = p["v_pre"], 0.0, 0.0, 0.0
+    if start is None:
+        start = p["v_pre"] if level else p["v_drop"]
+    volts, seconds, slope, lag = start, 0.0, 0.0, 0.0
     current = model.m1(level, bias, volts, celsius)
     path = [(volts, seconds, volts, current)]
     trips = {"upper": None, "lower": None}
@@ -402,7 +408,7 @@ def fit_ac(folder, params, gate_coupling):
             frequency, density = table(folder / f"noise_{level}_{celsius}c.txt", 1)
             amperes = -table(folder / f"op_{level}_{celsius}c.txt", 2, 1)[1][0]
             upper, lower = model.polynomial("upper", celsius), model.polynomial("lower", celsius)
-            path, _, _ = discharge(model, celsius, level)
+            path, _, _ = discharge(model, celsius, level, start=params["v_pre"])
             seconds = descending([point[0] for point in path], [point[1] for point in path], lower) \
                 - descending([point[0] for point in path], [point[1] for point in path], upper)
             noise[tag].append(window_variance(frequency, density, seconds) / (CHARGE * amperes * seconds))
@@ -413,7 +419,7 @@ def fit_ac(folder, params, gate_coupling):
 
 def bench_current(model, celsius, level):
     """m1's current along the model's discharge as pwl pairs over sense, from 0 V to above the precharge."""
-    path, _, _ = discharge(model, celsius, level, to_floor=True)
+    path, _, _ = discharge(model, celsius, level, to_floor=True, start=model.p["v_pre"])
     points = sorted((middle, current) for _, _, middle, current in path[1:])
     thinned = [point for index, point in enumerate(points) if point[0] > FINE_BELOW or index % 5 == 0]
     top = model.p["vdd"] + 0.3
@@ -421,11 +427,14 @@ def bench_current(model, celsius, level):
     return "\n".join(f"+ {volts:.6f},{amperes:.8e}," for volts, amperes in pairs).rstrip(",")
 
 
-def trip_deck(model, celsius, level, drain, netlist):
+def trip_deck(model, celsius, level, drain, netlist, drop=False):
+    """A detector run with sel high, so that sense falls from the precharge level; with drop, sel is low as in the
+    first discharge, and the run gives the level that the release drop leaves."""
     core, _ = bench_core(netlist)
+    sel = 0.0 if drop else model.p["vdd"]
     fields = {"CELSIUS": celsius, "CURRENT": bench_current(model, celsius, level), "DRAIN_CAPACITANCE": f"{drain:.6e}",
-              "BENCH_CORE": core, "SEL": f"{model.p['vdd']:g}", "RELEASE": RELEASE, "SETTLED": RELEASE + 3e-9,
-              "START": START_LEVEL}
+              "BENCH_CORE": core, "SEL": f"{sel:g}", "RELEASE": RELEASE, "SETTLED": RELEASE + 3e-9,
+              "DROPPED": RELEASE + DROP_SETTLED, "START": START_LEVEL}
     return deck(template("model_trip.sp", fields))
 
 
@@ -439,7 +448,7 @@ def fit_trips(model, found):
     levels = {}
     for celsius in BLOCK_TEMPS:
         for level in (0, 1):
-            path, _, _ = discharge(model, celsius, level, to_floor=True)
+            path, _, _ = discharge(model, celsius, level, to_floor=True, start=params["v_pre"])
             volts = [point[0] for point in path]
             seconds = [point[1] for point in path]
             start = descending(volts, seconds, START_LEVEL)
@@ -633,11 +642,13 @@ def bench(folder, corner, vdd):
         trips = {(temp, level): pool.submit(simulate, folder, f"trip_{level}_{temp}c",
                                             trip_deck(model, temp, level, drain, netlist), True)
                  for temp in BLOCK_TEMPS for level in (0, 1)}
+        dropped = pool.submit(simulate, folder, "drop", trip_deck(model, BLOCK_TEMPS[0], 0, drain, netlist, drop=True), True)
         found = {}
         for key, future in trips.items():
             measured = values(future.result())
             found[key] = {name: reading.need(measured, name) for name in ("precharged", "upper", "lower")}
         fit_trips(model, found)
+        params["v_drop"] = reading.need(values(dropped.result()), "dropped")
         params_path = folder / "model_params.txt"
         write_params(params_path, params, corner)
 

@@ -10,9 +10,8 @@ bdischarge sense 0 i=pwl(v(sense),
 @CURRENT@)
 
 * pins through kit buffers, loaded as the controller loads them; release after one precharge of 4096 clk.
-* sel is held high in both runs, because m1 is out and the gate does not matter here, and a low sel
-* would drop sense past the start level at the release; the model starts both discharges at the
-* precharge level
+* sel is high in the detector runs, because m1 is out and the gate does not matter here, and a low sel
+* would drop sense past the start level at the release; one run with sel low gives the dropped level
 xbuf_pchg_n pchg_n pchg_n_in vdda 0 sg13g2_buf_2
 xbuf_sel sel sel_in vdda 0 sg13g2_buf_2
 xload_hi load_hi trip_hi vdda 0 sg13g2_buf_1
@@ -31,8 +30,9 @@ option temp=@CELSIUS@ gmin=1e-15
 stop when v(trip_lo) > 0.5
 tran 1n 100m 0 10u
 meas tran precharged max v(sense) from=@RELEASE@ to=@SETTLED@
+meas tran dropped find v(sense) at=@DROPPED@
 meas tran upper trig v(sense) val=@START@ fall=1 td=@RELEASE@ targ v(trip_hi) val=0.5 rise=1 td=@RELEASE@
 meas tran lower trig v(sense) val=@START@ fall=1 td=@RELEASE@ targ v(trip_lo) val=0.5 rise=1 td=@RELEASE@
-print precharged upper lower
+print precharged dropped upper lower
 .endc
 .end

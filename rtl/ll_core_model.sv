@@ -29,7 +29,7 @@ module ll_core_model (
                    BLOCK_TABLES = 12;
 
     // one corner's fitted parameters
-    real vdd, c_s, v_pre, reference_drain;
+    real vdd, c_s, v_pre, v_drop, reference_drain;
     real coefficient [POLYNOMIALS][4];
     real drain_volts [MOST];
     real law_celsius [MOST];
@@ -112,6 +112,9 @@ module ll_core_model (
         law_count = 0;
         other_count = 0;
         block_count = 0;
+        c_s = 0.0;
+        v_pre = 0.0;
+        v_drop = 0.0;
         while (!$feof(file)) begin
             line = "";
             got = $fgets(line, file);
@@ -156,6 +159,8 @@ module ll_core_model (
                         c_s = value;
                     else if (name == "v_pre")
                         v_pre = value;
+                    else if (name == "v_drop")
+                        v_drop = value;
                     else if (name == "reference_drain")
                         reference_drain = value;
                     else if (first < 0 && !(name.len() > 6 && name.substr(name.len() - 6, name.len() - 1) == "_count"))
@@ -167,7 +172,7 @@ module ll_core_model (
         $fclose(file);
         cached[0] = 1'b0;
         cached[1] = 1'b0;
-        if (drain_count < 2 || law_count < 1 || other_count < 1 || block_count < 1 || c_s <= 0.0 || v_pre <= 0.0)
+        if (drain_count < 2 || law_count < 1 || other_count < 1 || block_count < 1 || c_s <= 0.0 || v_pre <= 0.0 || v_drop <= 0.0)
             $fatal(1, "ll_core_model: %s is not a complete parameter set", path);
         loaded = 1'b1;
     endtask
@@ -271,7 +276,7 @@ module ll_core_model (
         slow = on_block(level ? PULLB_SLOW : PULL0_SLOW, temperature);
         tau = on_block(level ? PULLB_TAU : PULL0_TAU, temperature);
         shot = on_block(level ? NOISEB : NOISE0, temperature);
-        volts = v_pre;
+        volts = level ? v_pre : v_drop;
         seconds = 0.0;
         slope = 0.0;
         lag = 0.0;
