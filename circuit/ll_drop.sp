@@ -1,4 +1,4 @@
-* release drop: a capacitor from sense to a node that falls at the first release
+* release drop: a capacitor from sense to a node that falls at each release with m1's gate at ground
 .subckt ll_drop VDDA VSS PCHG_N SEL SENSE
 
 * pchg_n delayed by two inverters, so the precharge switch is off before the drop
@@ -7,8 +7,8 @@ xdp1 PCHG_B PCHG_N VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 xdn2 PCHG_D PCHG_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xdp2 PCHG_D PCHG_B VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 
-* kick = nor(pchg_d, sel): high only in a precharge with the gate at ground, so the drop comes at the
-* release of the first discharge alone and vbias never sees it
+* kick = nor(pchg_d, sel): high only in a precharge with the gate at ground, so the drop comes only in
+* the first discharge phase and vbias never sees it
 xkn1 KICK PCHG_D VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xkn2 KICK SEL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xkp1 KICK_P SEL VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u

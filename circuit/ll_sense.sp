@@ -5,6 +5,6 @@
 * the slowest mismatch sample at ss, 0 c sets the conversion time. two fingers keep one drain on sense
 xm1 SENSE GATE VSS VSS sg13_lv_nmos w=9u l=0.27u ng=2
 * sense capacitor, 0.50 pF; with the drop capacitor 1.57 pF, so the slowest mismatch sample at ss, 0 c
-* finishes in about 23 ms
+* finishes within 24 ms
 xcs SENSE VSS cap_cmim w=18.25u l=18.25u
 .ends ll_sense

@@ -52,89 +52,91 @@ The bench sweeps temperature itself where its figure needs it (core_sweep at 0, 
      - Verdict
    * - ss_cold
      - core_sweep
-     - lnr_step_min 0.088
+     - lnr_step_min 0.087
      - at least 0.02
      - met
    * - ff_hot_low
      - core_sweep
-     - lnr_step_min 0.091
+     - lnr_step_min 0.093
      - at least 0.02
      - met
    * - ff_wcs
      - core_sweep
-     - lnr_step_min 0.091
+     - lnr_step_min 0.093
      - at least 0.02
      - met
    * - ss_bcs
      - core_sweep
-     - lnr_step_min 0.088
+     - lnr_step_min 0.087
      - at least 0.02
      - met
    * - ss_cold
      - trip_pair
-     - window_shift_pct_max 0.16%
+     - window_shift_pct_max 0.059%
      - at most 0.3%
      - met
    * - ff_hot_low
      - trip_pair
-     - window_shift_pct_max 0.25%
+     - window_shift_pct_max 0.312%
      - at most 0.3%
-     - met
+     - missed
    * - ff_wcs
      - trip_pair
-     - window_shift_pct_max 0.14%
+     - window_shift_pct_max 0.167%
      - at most 0.3%
      - met
    * - ss_bcs
      - trip_pair
-     - window_shift_pct_max 0.14%
+     - window_shift_pct_max 0.035%
      - at most 0.3%
      - met
    * - ss_cold
      - sense_other
-     - other_ratio_max 0.21%
+     - other_ratio_max 0.11%
      - at most 0.3%
      - met
    * - ff_hot_low
      - sense_other
-     - other_ratio_max 0.21%
+     - other_ratio_max 0.076%
      - at most 0.3%
      - met
    * - ff_wcs
      - sense_other
-     - other_ratio_max 0.23%
+     - other_ratio_max 0.082%
      - at most 0.3%
      - met
    * - ss_bcs
      - sense_other
-     - other_ratio_max 0.21%
+     - other_ratio_max 0.11%
      - at most 0.3%
      - met
    * - ss_cold
      - m1_ic
-     - ic_vbias 0.0071
+     - ic_vbias 0.0054
      - at most 0.05
      - met
    * - ff_hot_low
      - m1_ic
-     - ic_vbias 0.022
+     - ic_vbias 0.040
      - at most 0.05
      - met
    * - ff_wcs
      - m1_ic
-     - ic_vbias 0.022
+     - ic_vbias 0.040
      - at most 0.05
      - met
    * - ss_bcs
      - m1_ic
-     - ic_vbias 0.0071
+     - ic_vbias 0.0054
      - at most 0.05
      - met
 
-Every block works at every crossing and no row is missed there, so no crossing became a row of
-its own. The first run of core_sweep at ss_bcs stopped on "timestep too small", and a run of the same
-case with the default truncation tolerance gave a tB 5% off the converged one. Every configuration
-now sets trtol=1, with which core_sweep ran at all four crossings. The trip_pair, sense_other and
-m1_ic figures above were made before trtol=1 was set. core_sweep also prints the detectors' share of
-the ratio error (detector_error_pct_max): 1.8% at ss_cold, 4.6% at ff_hot_low, 3.8% at ff_wcs and 2.0%
-at ss_bcs, which is the open item detector_error of ``signoff/pending``.
+The figures above come from ``make crossings`` on the tree of commit 905b637 (run XR2). The make
+target stopped after trip_pair, whose row was missed at ff_hot_low, and sense_other and m1_ic were
+then run by hand with the same command. Every block works at every crossing. detector_window is
+missed at ff_hot_low (0.312% against 0.3%). That crossing runs at 1.08 V, where the review of the
+release drop found the upper detector's head source shortest of headroom (finding R4 of the design
+review), but the cause of the miss was not isolated. It stands in
+``signoff/pending`` as crossing_detector_window. core_sweep also prints the detectors' share of the ratio error on the
+real discharge (detector_error_pct_max): 0.50% at ss_cold, 1.60% at ff_hot_low, 1.51% at ff_wcs
+and 0.54% at ss_bcs, which is the open row detector_error.

@@ -9,7 +9,8 @@ levels and M1's threshold voltage cancel (Ituero and López-Vallejo, "Ratio-Base
 Temperature-Sensing Technique Hardened Against Nanometer Process Variations", Section II). The
 controller counts both discharges with a 250 MHz clock and encodes each count as log2, so the
 output code is log2 of the ratio with 9 fractional bits. The reading in kelvin is
-T = A/lnR + B, with lnR = code ln2/512 and A and B from a two-point trim at 20 and 90 C.
+T = A/lnR + B + C/lnR², with lnR = code ln2/512, A and B from a two-point trim at 20 and 90 C,
+and C a fixed function of A (see Trim).
 
 The macro reads 0 to 100 C within 2 C after the trim, on a supply of 1.08 to 1.32 V. A test mode
 lets a production tester step the controller, select M1's gate level, see the timed pulse and
@@ -21,11 +22,11 @@ Block diagram
 ::
 
    VREF ──[ll_bias]──┬── VBIAS string ── VBIAS 125 mV, 1.9 pF ──────────────────┐
-                     └── detector string ── VH 300 mV, VL 150 mV, VBN 275 mV     │
+                     └── detector string ── VH 325 mV, VL 175 mV, VBN 275 mV     │
                                                  │             │               │
    VDDA ──[ll_precharge]──┐                      │             │               │
             PCHG_N ───────┤ SENSE ──┬──[ll_trip on VH]── TRIP_HI ──┐           │
-                          │         └──[ll_trip on VL]── TRIP_LO ──┤           │
+   PCHG_N, SEL ──[ll_drop]┤         └──[ll_trip on VL]── TRIP_LO ──┤           │
                      [ll_sense: C_S, M1]──GATE──[ll_gate_select]───│───────────┘
                                                        SEL ▲       ▼
                                                  ┌─────────┴───────────┐
@@ -36,15 +37,19 @@ Block diagram
                                                  │ delay line          │
                                                  └─────────────────────┘
 
-The analog core ll_core contains five leaf blocks. ll_bias holds two strings of 48 equal rhigh
+The analog core ll_core contains six leaf blocks. ll_bias holds two strings of 48 equal rhigh
 units from VREF: one makes VBIAS and serves M1's gate alone, the other makes the detector levels
-VH and VL and the detector bias VBN. ll_precharge is a thick-oxide PMOS switch that charges SENSE
-to VDDA while PCHG_N is low. ll_sense holds C_S (cap_cmim, 121 fF) and M1 (sg13_lv_nmos,
-W = 4.5 um in two fingers, L = 0.25 um). ll_gate_select connects M1's gate to ground or to VBIAS
-through two transmission gates, break before make. Two instances of ll_trip, one design, detect
-SENSE falling through VH and VL. Each is a current-starved Schmitt trigger whose thick-oxide
-input PMOS takes its source from a follower on its level tap. The controller ll_ctrl is
-synthesised from SystemVerilog with the kit's standard cells.
+VH (13/48 of VREF) and VL (7/48) and the detector bias VBN (11/48). ll_precharge is a
+thick-oxide PMOS switch that charges SENSE to VDDA while PCHG_N is low. ll_drop holds a 1.04 pF
+cap_cmim from SENSE to a node that is high only in a precharge with SEL low, so at the release of
+a discharge with M1's gate at ground SENSE falls from VDDA to about a third of VDDA. ll_sense
+holds C_S (cap_cmim, 0.50 pF) and M1 (sg13_lv_nmos, W = 9 um in two fingers, L = 0.27 um).
+ll_gate_select connects M1's gate to ground or to VBIAS through two transmission gates, break
+before make. Two instances of ll_trip, one design, detect SENSE falling through VH and VL. Each is
+a current-starved Schmitt trigger whose thick-oxide input PMOS takes its source from a follower
+on its level tap, with a head current of four times its bias so that the trip sits within about
+20 mV of the tap. The controller ll_ctrl is synthesised from SystemVerilog with the kit's
+standard cells.
 
 Pins
 ----
@@ -123,7 +128,8 @@ from VH to VL in clock periods within one count.
    * - DIS0
      - 1
      - 0
-     - 1 to 64 discharges, each after a precharge of 256 clk
+     - 1 to 64 discharges, each after a precharge of 256 clk; each release drops SENSE to about a
+       third of VDDA
    * - PRE1
      - 0
      - 1
@@ -148,7 +154,7 @@ to 64 short ones, which brings its count above 1024 and lowers its noise by the 
 their number.
 
 Release dither. Releases that all fell on a clk edge would count the same at 100 C, ff, where tB
-is about 12 clk periods, and the repeats would add no resolution. Each release therefore leaves
+is about 39 clk periods, and the repeats would add no resolution. Each release therefore leaves
 through a tap of a line of 56 sg13g2_dlygate4sd1_1 cells. In PRE0 an edge is launched into the
 line and its taps are sampled one clk later, which gives P, the number of taps in one clock period
 (28 at tt, 17 at ss, 44 at ff from the kit's Liberty delays). The k-th discharge of a phase
@@ -200,9 +206,46 @@ Trim
 ----
 
 A part is trimmed at two temperatures, 20 and 90 C. At each, the tester takes the mean code of at
-least 16 conversions (or the mean lnR of 16 raw-count pairs) and solves T = A/lnR + B for A and B,
-with T in kelvin. The mean matters because each discharge carries shot noise (the calibration
-spread below).
+least 16 conversions (or the mean lnR of 16 raw-count pairs). The reading in kelvin is
+
+   T = A/lnR + B + C/lnR²,   C = c0 + c1 (A - A_ref)
+
+with the fixed constants below. C takes out the curvature of M1's own law (its slope factor n
+falls by about 1.3% from 0 to 50 C), which follows A. Because C is linear in A, the difference of
+the two trim equations is linear in A: the tester solves it for A, then takes C and B. The mean
+matters because each discharge carries shot noise (the calibration spread below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 50
+
+   * - Constant
+     - Value
+     - Use
+   * - c0
+     - -778.3858 K
+     - curvature at A = A_ref
+   * - c1
+     - -2.276117
+     - change of C with A
+   * - A_ref
+     - 1589.278 K
+     - the trimmed A of the typical corner
+   * - B0
+     - -81.80573 K
+     - one-point reading only
+   * - C_1p
+     - -868.686 K
+     - one-point reading only
+
+c0 and c1 were fitted by benches/curvature.py on the extracted core's sweeps at tt, ss and ff and
+its 30 mismatch samples at tt, 1.08 V (run S2), to the least worst error over those corners and the
+mean and 3 sigma of the samples. sf and fs were left out of the fit, and their errors below show
+how the reading holds on corners that it was not fitted to. Without the curvature term (C = 0)
+the same sweeps give up to 1.82 C at ff (plain_err_abs_max_c, C9).
+
+The one-point reading T = A/lnR + B0 + C_1p/lnR² takes A from a single reading at 50 C, with B0
+and C_1p fitted on tt alone (S2).
 
 Trimming from raw counts or from the trip_raw pulse widths avoids the log encoding. The raw count
 holds the pulse width in strobe periods within one count, so the strobe period sets the
@@ -211,7 +254,7 @@ that times trip_raw through an output pad sees the pad's rise and fall delays. F
 sg13g2_IOPadOut4mA into 10 pF, with an input edge of 0.1 ns, the pulse comes out 0.22 ns short
 at the typical Liberty corner, 0.04 ns at the slow one and 0.16 ns at the fast one (fall delay less
 rise delay in the kit's Liberty tables, printed by doc/datasheet_plots.py). At 90 C, ff, where tB is
-about 60 ns, 0.16 ns is 0.27% of tB. The tester subtracts the figure from each width or trims from
+about 0.2 us, 0.16 ns is 0.08% of tB. The tester subtracts the figure from each width or trims from
 raw counts.
 
 Requirements on VREF and VDD
@@ -219,17 +262,52 @@ Requirements on VREF and VDD
 
 VREF must be 1.2 V and held at every supply voltage. It may be shared by the sensors of a tile
 through a line of up to 10 kOhm, with no capacitor needed outside the macro: every bench drives it
-through 10 kOhm. Its DC load is 1.61 uA at tt, 27 C (convert, C5), and 1.22 uA (ss, 0 C) to
-2.52 uA (ff, 100 C) over the corners and temperatures (convert and sweep, C5). Its pin current
-changes by up to 28.3 nA within a conversion at tt, 27 C and by up to 52.8 nA at ff (sweep, C5),
-against the 20 nA that keeps the change at VBIAS within 20 uV through 10 kOhm. That budget is not
-met (see Open items).
+through 10 kOhm. Its DC load is 1.61 uA at tt, 27 C (convert, C9), and 1.19 uA (ss, 0 C) to
+2.52 uA (ff, 100 C) over the corners and temperatures (convert and sweep, C9). Its pin current
+changes by up to 2.6 nA within a conversion at tt, 27 C (convert, C9) and by up to 5.4 nA at ff
+(sweep, C9), within the 20 nA that keeps the change at VBIAS within 20 uV through 10 kOhm. At ff,
+100 C the largest change comes at the start of the second precharge, when the gate selector puts
+M1's gate on VBIAS and the string recharges the tap (the sweep's deck of S2 rerun with the pin
+current written out). Before the trip outputs were shielded the change reached 53 nA at ff (sweep
+at commit 977086c); the old layout was not traced.
 
-VDD may be anywhere from 1.08 to 1.32 V. The reading trimmed at 1.2 V moves by at most 0.094 C
+VDD may be anywhere from 1.08 to 1.32 V. The reading trimmed at 1.2 V moves by at most 0.111 C
 over that range at 50 C, and a step of 60 mV between the two discharges moves the 50 C reading by
-at most 0.23 C (supply, C5, extracted). The analog core draws 2.95 uA averaged over a conversion
-at tt, 27 C (convert, C5). The test-mode sweep gives up to 4.4 uA at tt and 6.9 uA at ff, both at
-100 C (sweep, C5, and the conversion plot).
+at most 0.54 C (supply, C9, extracted). The analog core draws 3.24 uA averaged over a conversion
+at tt, 27 C (convert, C9). The test-mode sweep, whose conversions at 100 C are mostly precharge,
+gives up to 5.2 uA at tt and 8.7 uA at ff, both at 100 C (sweep, C9, and the conversion plot).
+
+Ripple. A sine on a pin from the release of the first discharge on shifts a single test-mode
+conversion at 100 C, where the discharges are fastest, by the amounts below (trim from clean
+conversions at 20 and 90 C, one phase of the sine, extracted core, run RP1). A fast discharge
+samples a ripple rather than averaging it. In normal mode the short discharges at 100 C are
+repeated up to 64 times, which averages a ripple that is not locked to clk again, so the figures
+below bound a single discharge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 14
+
+   * - Ripple
+     - 100 kHz
+     - 1 MHz
+     - 10 MHz
+   * - 20 mV on VDD, tt
+     - -0.26 C
+     - -0.99 C
+     - 0.20 C
+   * - 20 mV on VDD, ff
+     - -0.26 C
+     - -0.36 C
+     - 1.44 C
+   * - 1 mV on VREF, tt
+     - 0.15 C
+     - 0.13 C
+     - 0.00 C
+   * - 1 mV on VREF, ff
+     - -0.05 C
+     - 0.26 C
+     - -0.02 C
 
 Electrical characteristics
 --------------------------
@@ -246,13 +324,19 @@ are:
 
    * - Run
      - Command
-   * - C5
-     - ``.ci/run`` on a clean clone of commit 89e09f6 with an empty HOME, which runs ``signoff run``
+   * - C9
+     - ``.ci/run`` on a clean clone of commit 905b637 with an empty HOME, which runs ``signoff run``
        on signoff/ll_core.toml and signoff/lumen_leak.toml
-   * - SP1
-     - ``make spread`` at commit 7d1d31e (the model with its shot noise, 40 parts at tt)
-   * - D1
-     - ``python3 doc/datasheet_plots.py`` on the run folder of C5 (pad skew from the kit's Liberty)
+   * - S2
+     - ``signoff sim signoff/lumen_leak.toml sweep`` on the tree of commit 66b8e17 (the extracted
+       core at every corner and its 30 mismatch samples), then ``python3 benches/curvature.py``
+       on its run folders, which gave the reading's constants
+   * - RP1
+     - ``make ripple`` on the tree of commit c78d1e2
+   * - SP2
+     - ``make spread`` at commit 905b637 (the model with its shot noise, 40 parts at tt)
+   * - D2
+     - ``python3 doc/datasheet_plots.py`` on the run folder of C9 (pad skew from the kit's Liberty)
 
 .. list-table::
    :header-rows: 1
@@ -265,181 +349,203 @@ are:
      - Run
    * - Fall of lnR at each step of 0, 20, 50, 75, 90, 100 C, tt (function_typical)
      - at least 0.02
-     - 0.0871
+     - 0.0863
      - extracted
-     - C5
+     - C9
    * - The same at every corner (function_corners)
      - at least 0.02
-     - 0.0871 (tt) to 0.0918
+     - 0.0860 (sf) to 0.0931 (ff)
      - extracted
-     - C5
+     - C9
    * - Error after trim at 20 and 90 C, 0 to 100 C, six temperatures (error_trimmed)
      - within 2.0 C
-     - 1.97 C at ff, 0 C; 0.68 C at ss
+     - 0.47 C at ff; 0.24 C tt, 0.30 C ss, 0.24 C sf, 0.40 C fs
      - extracted
-     - C5
-   * - The same over 1 C steps through the controller's code
+     - C9
+   * - The same with T = A/lnR + B, no curvature term (plain_err_abs_max_c)
      - (none)
-     - 2.08 C at ff, 0 C; 0.80 C at ss
+     - 1.82 C at ff; 0.55 C at ss
+     - extracted
+     - C9
+   * - The same over 1 C steps through the controller's code (error_margin_code)
+     - within 1.0 C
+     - 0.66 C at ff; 0.26 C at sf
      - model
-     - C5
+     - C9
    * - Trimmed error under mismatch, mean and 3 sigma, 30 samples, tt, 1.08 V, at 0, 50, 75, 100 C
      - within 2.5 C
-     - 0.90 to 1.61 C, -1.48 to -0.76 C, -1.15 to -0.57 C, 0.58 to 1.20 C
+     - -0.46 to 0.27 C, -0.39 to 0.19 C, -0.36 to 0.07 C, -0.02 to 0.47 C
      - extracted
-     - C5
+     - C9
    * - Shift of the reading trimmed at 1.2 V, 1.08 to 1.32 V, 50 C (supply_shift)
      - at most 1.5 C
-     - 0.094 C at fs
+     - 0.11 C at fs
      - extracted
-     - C5
+     - C9
    * - Shift of the 50 C reading for a 60 mV supply step between the discharges (supply_step)
      - at most 1.5 C
-     - 0.23 C at sf
+     - 0.54 C at fs
      - extracted
-     - C5
+     - C9
    * - Conversion time, ss, 0 C, 1.08 V (conversion_time)
      - at most 30 ms
-     - 18.9 ms
+     - 17.9 ms
      - extracted
-     - C5
+     - C9
    * - Slowest of 30 mismatch samples, ss, 0 C (mismatch_finishing)
      - at most 30 ms
-     - 28.1 ms
+     - 23.9 ms
      - extracted
-     - C5
+     - C9
    * - Analog supply current over a conversion, divider included, tt, 27 C (supply_current)
      - at most 4 uA
-     - 2.95 uA
+     - 3.24 uA
      - extracted
-     - C5
+     - C9
    * - Model against transistors on lnR, in degrees (model_agreement)
      - within 0.5 C
-     - 0.139 C at ff; 0.026 C at sf
+     - 0.088 C at ff; 0.015 C at ss
      - model and extracted
-     - C5
+     - C9
    * - Quantisation step at 100 C, tt (quantisation, stretch)
      - at most 0.5 C
-     - 0.35 C
+     - 0.49 C
      - model
-     - C5
-   * - Error after a gain trim at 50 C (error_one_point, stretch)
+     - C9
+   * - Error after a one-point trim at 50 C (error_one_point, stretch)
      - within 3 C
-     - 5.59 C at ff (missed); 1.15 C at best
+     - 3.53 C at ff (missed); 0.11 C at tt
      - extracted
-     - C5
+     - C9
+   * - Detectors' share of the ratio error on the real discharge (detector_error)
+     - at most 0.3%
+     - 1.81% at ff, 100 C (missed); 0.50% at ss
+     - extracted
+     - C9
+   * - VBIAS excursion in the second discharge's timed window (vbias_excursion)
+     - at most 20 uV
+     - 362 uV at ff, 100 C (missed); 29 uV at ss
+     - extracted
+     - C9
+   * - Largest extracted coupling from TRIP_HI or TRIP_LO to VH, VL, VBN, VBIAS, VREF or SENSE (trip_coupling)
+     - at most 0.1 fF
+     - 0.018 fF (TRIP_LO to VL)
+     - extracted
+     - C9
    * - Other current onto SENSE over M1's gate-at-ground current (other_current)
      - at most 0.3%
-     - 0.78% at sf, 100 C (missed)
+     - 0.25% at sf, 100 C
      - schematic
-     - C5
+     - C9
    * - Inversion coefficient of M1 at V_BIAS
      - at most 0.05
-     - 0.022 at ff
+     - 0.040 at ff
      - schematic
-     - C5
+     - C9
    * - trip_raw pulses other than one a discharge, sweep and following precharge
      - 0
      - 0
      - extracted
-     - C5
+     - C9
    * - Change of lnR with a precharge switch four times as resistive, tt
      - at most 0.1%
-     - 0.034%
+     - 0.011%
      - schematic
-     - C5
+     - C9
    * - Change of the detector window between the two slopes, on ramps
      - at most 0.3%
-     - 0.24% at tt
+     - 0.295% at ff
      - schematic
-     - C5
+     - C9
    * - Failed checks of the controller's testbench (logic_bench)
      - 0
      - 0 of 1383
      - model and RTL
-     - C5
+     - C9
    * - Raw counts against the trip_raw pulse widths (raw_counts)
      - at most 1 count
-     - 0.82 count
+     - 0.85 count
      - model and RTL
-     - C5
+     - C9
    * - Controller outputs unknown after reset, Icarus (logic_reset)
      - 0
      - 0
      - RTL
-     - C5
+     - C9
    * - Setup and hold slack of the routed controller, slow and fast, 5% derate
      - at least 0
      - 0.226 ns (setup, slow), 0.108 ns (hold, fast)
      - routed netlist
-     - C5
+     - C9
    * - Routing and antenna violations of the routed controller
      - 0
      - 0
      - routed layout
-     - C5
+     - C9
    * - Calibration spread, 3 sigma of the error after trim over 0 to 100 C, tt, trimmed from 1 conversion and from the mean of 16
      - (none)
-     - 1.40 C and 0.32 C
+     - 0.50 C and 0.14 C
      - model (noise estimated from .noise)
-     - SP1
+     - SP2
    * - One sigma of a reading from single discharges, 100 C
      - (none)
-     - 0.52 C (ss) to 0.63 C (ff)
+     - 0.19 C (ss) to 0.26 C (ff)
      - model (estimate from .noise)
-     - C5
+     - C9
    * - tB at 100 C
-     - (none)
-     - 181 ns tt, 917 ns ss, 47 ns ff, 395 ns sf, 93 ns fs
+     - at least 0.2 us at ff (plan)
+     - 581 ns tt, 2.78 us ss, 154 ns ff, 1.22 us sf, 307 ns fs
      - extracted
-     - C5
+     - C9
    * - Code at 100 C, ff, with the release dither and with it forced off
      - (none)
-     - 2090 and 2070; quantisation step 0.51 C and 11.7 C
+     - 2125 and 2119; quantisation step 0.31 C and 3.0 C
      - model and RTL
-     - C5
+     - C9
    * - Taps of the release line in one clk period
      - more than 1, fewer than 56
      - 28 tt, 17 ss and sf, 44 ff and fs
      - model and RTL (Liberty delays)
-     - C5
+     - C9
    * - Pulse width change through sg13g2_IOPadOut4mA into 10 pF
      - (none)
      - -0.22 ns typical, -0.04 ns slow, -0.16 ns fast
      - kit Liberty
-     - D1
+     - D2
    * - Area of the analog core
      - reported
-     - 9445 um2
+     - 11967 um2
      - layout
-     - C5
+     - C9
    * - Area of the routed controller
      - reported
      - 39316 um2 of cells in a 94618 um2 die (54% utilisation)
      - routed layout
-     - C5
+     - C9
 
 Noise. ngspice's devices are silent in a transient, so every noise figure here is an estimate: the
 model's shot noise is sized from .noise runs of M1 and SENSE at each gate level at each corner,
 and applied to each discharge through a seeded generator. The repeats of normal mode lower the
 noise of the short discharge by the square root of their number. A trim from single conversions
-leaves a 3-sigma spread of 1.40 C, and the mean of 16 conversions at each trim point brings it to
-0.32 C (SP1).
+leaves a 3-sigma spread of 0.50 C, and the mean of 16 conversions at each trim point brings it to
+0.14 C (SP2).
 
 Model. The real-number model (rtl/ll_core_model.sv) integrates the discharge of SENSE with M1's
 weak-inversion current, whose slope factor n, prefactor and dependence on its drain voltage are
 fitted from DC runs of M1 at both gate levels, with the other current on SENSE from a DC run of
 SENSE with M1 removed, with C_S and the pull of M1's drain on VBIAS from AC runs, and with each
 detector's offset and delay fitted from the extracted core with M1 taken out, its SENSE discharged
-by a bench current that follows M1's modelled current. Every fit runs at the corner, in the model
-bench, before the model is held against that bench's own transistor sweep. The fitted n is 1.27
-(ss) to 1.33 (ff) at 0 C and 1.25 to 1.32 at 100 C, and C_S is 125 fF (ff) to 149 fF (ss) (C5).
+by a bench current that follows M1's modelled current. The first discharge starts at the level
+that the release drop leaves, read from one more run of that core with SEL low. Every fit runs at
+the corner, in the model bench, before the model is held against that bench's own transistor
+sweep. The fitted n is 1.26 (ss) to 1.32 (ff) at 0 C and 1.25 to 1.31 at 100 C, and the
+capacitance on SENSE is 1.41 pF (ff) to 1.72 pF (ss) (C9).
 
 Plots
 -----
 
 The plots are written by ``make datasheet-plots`` (doc/datasheet_plots.py) from the run folder of
-C5: the transistor points from each corner's sweep, the model's lines from the logic bench's 1 C
+C9: the transistor points from each corner's sweep, the model's lines from the logic bench's 1 C
 sweeps through the controller's code.
 
 .. image:: datasheet_lnr.png
@@ -462,22 +568,19 @@ conversion, against temperature at every corner (test-mode sweep, extracted).
 
 .. image:: ll_core_layout.png
 
-Layout of ll_core, 9445 um2 (``make layout-plot``).
+Layout of ll_core, 11967 um2 (``make layout-plot``). The sense and drop capacitors lie below the
+guard ring, and the trip outputs leave to the right between VSS buses.
 
 Open items
 ----------
 
 The list ``signoff/pending`` holds every figure not met. For the user of the macro these matter:
 
-- other_current is 0.78% at sf, 100 C against the 0.3% budget, mostly the precharge switch's off
-  current. It is part of every trimmed figure above.
-- VREF's pin current changes by up to 53 nA within a conversion (ff), so a 10 kOhm line moves
-  VREF by up to 0.5 mV during a conversion. The trimmed figures above include it, since every bench
-  drives VREF through 10 kOhm.
-- VBIAS moves by up to 624 uV during the second discharge's window at ff, 100 C, against a 20 uV
+- The detectors' share of the ratio error on the real discharge is up to 1.81% at ff, 100 C
+  against a 0.3% budget. It is a smooth function of temperature, and the trimmed figures above
+  include it.
+- VBIAS moves by up to 362 uV during the second discharge's window at ff, 100 C, against a 20 uV
   budget. The figures above include it.
-- Over 1 C steps through the code the model finds 2.08 C at ff, 0 C, beyond the 2 C that the
-  transistor trip times meet at the six temperatures (1.97 C).
-- The one-point gain trim at 50 C (error_one_point, a stretch row) misses its 3 C at ff (5.59 C) and
-  fs (3.17 C).
-- The stability row has no loop to measure, because the core has no feedback amplifier.
+- tB at ff, 100 C is 154 ns, below the plan's 0.2 us, so that the slowest mismatch sample at ss,
+  0 C still converts within 24 ms.
+- The one-point trim at 50 C (error_one_point, a stretch row) misses its 3 C at ff (3.53 C).

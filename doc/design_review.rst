@@ -434,7 +434,7 @@ their figures are quoted as found.
        the first window started at the drop. One such sample moved 1.97 C over the supply range.
      - serious
      - V_H tap lowered to 325 mV. The drop now lands at 0.357 V at 1.08 V, 45 to 55 mV above the
-       upper trip at every process at 0 and 100 C (core_sweep with --at vdd=1.08 on the
+       upper trip at every process at 0 C (core_sweep with --at vdd=1.08 on the
        schematic).
      - mismatch rows (30 samples at 1.08 V, extracted) and detector_error, since a trip at the
        release makes the first window longer than SENSE's own.

@@ -285,3 +285,14 @@ M1 at w=9u, l=0.3u in two fingers gave an inversion coefficient of 0.053 at ff, 
 schematic), where w=4.5u in two fingers had given 0.039 at the same length, because the wider
 fingers carry more current at the same gate voltage. The length was cut to 0.27u (0.040), and the
 capacitors were resized for the lower current.
+
+Model without the release drop
+------------------------------
+
+The real-number model first started both discharges at the precharge level. With 1.57 pF on
+SENSE its first discharge at ss, 0 C then spent most of its time in the fall from VDDA, which the
+core no longer makes, so the logic bench's 1 C sweeps at ss ran on for minutes of Icarus time per
+conversion and were stopped. The model bench now reads the level that the release drop leaves
+from one more detector run with SEL low (v_drop in the parameter sets), and the model starts its
+first discharge there. The detector runs themselves keep SEL high, so their trips are still timed
+from a fall through the start level.

@@ -192,6 +192,8 @@ GS_TRACKS = {"b": {"VBIAS": 0.3, "VSS": 0.9, "local": 1.5},
              "u": {"local": 7.2, "VDDA": 7.8, "GND_P": 8.4, "BIAS_P": 8.4, "VBIAS": 8.4, "VSS": 9.0}}
 # the column whose gate centre carries each output's Metal3 riser, one whose gate track is not the output's
 GS_RISERS = {"SELB": 0, "GND_ON": 2, "BIAS_ON": 4, "BIAS_ON_N": 5, "BIAS_LATE": 6, "GND_ON_N": 7, "GND_LATE": 8}
+# nmos row, pmos row, first column and column pitch of the logic cells
+LOGIC_GRID = (2.4, 6.3, 2.0, 1.2)
 GS_LOCAL = ["SELB", "GND_ON", "BIAS_ON", "BIAS_ON_N", "BIAS_LATE", "GND_ON_N", "GND_LATE", "GATE"]
 
 
@@ -219,14 +221,26 @@ def columns(cell, ch, table, pairs, x0, pitch, yn, yp):
         ch.xs.setdefault(("m", mn.g), []).append(xc)
 
 
-def gate_select():
-    cell = ly.create_cell("ll_gate_select")
-    table = {row[0]: row for row in GATE_SELECT}
-    tracks = logic_tracks(GS_TRACKS, GS_LOCAL)
-    yn, yp, x0, pitch = 2.4, 6.3, 2.0, 1.2
-    risers = {net: x0 + i * pitch for net, i in GS_RISERS.items()}
+def logic_cell(name, devices, channels, local, riser_columns, pairs):
+    # a row of columns with its taps at the left end; yn, yp, x0 and pitch as in ll_gate_select
+    cell = ly.create_cell(name)
+    table = {row[0]: row for row in devices}
+    tracks = logic_tracks(channels, local)
+    yn, yp, x0, pitch = LOGIC_GRID
+    risers = {net: x0 + i * pitch for net, i in riser_columns.items()}
     ch = Channels(cell, tracks, risers)
-    columns(cell, ch, table, GS_COLUMNS, x0, pitch, yn, yp)
+    columns(cell, ch, table, pairs, x0, pitch, yn, yp)
+    m = tap(cell, "ntap1", 0.0, yp)
+    ch.pin("u", "VDDA", (m[0] + m[2]) / 2, m[3])
+    m = tap(cell, "ptap1", 0.0, yn, anchor="top")
+    ch.pin("b", "VSS", (m[0] + m[2]) / 2, m[1])
+    return cell, table, tracks, risers, ch
+
+
+def gate_select():
+    cell, table, tracks, risers, ch = logic_cell("ll_gate_select", GATE_SELECT, GS_TRACKS, GS_LOCAL, GS_RISERS,
+                                                 GS_COLUMNS)
+    yn, yp, x0, pitch = LOGIC_GRID
     # thick-oxide switches: the pmos sit 0.8 um right of the nmos so that their gate wires pass each other
     xs = x0 + 8 * pitch + 1.5
     for i, (n, p) in enumerate(GS_SWITCHES):
@@ -240,11 +254,6 @@ def gate_select():
     box(cell, "ThickGateOx", xs - 0.3, yn - 0.9, xs + 1.8 + 1.43, yn + 0.6)
     box(cell, "ThickGateOx", xs + 0.8 - 0.62, yp - 0.62, xs + 2.6 + 1.08 + 0.62, yp + 0.92)
     risers.update({"GATE": xs + 0.5, "VBIAS": xs + 1.4, "VSS": xs + 3.9})
-    # taps at the left end of each row, and the n-well over the pmos row
-    m = tap(cell, "ntap1", 0.0, yp)
-    ch.pin("u", "VDDA", (m[0] + m[2]) / 2, m[3])
-    m = tap(cell, "ptap1", 0.0, yn, anchor="top")
-    ch.pin("b", "VSS", (m[0] + m[2]) / 2, m[1])
     right = xs + 2.6 + 1.08 + 0.62
     box(cell, "pSD", x0 - 0.6, yp - 0.3, x0 + 8 * pitch + 0.6, yp + 0.6)
     box(cell, "NWell", -0.24, yp - 0.62, right, yp + 0.92)
@@ -282,17 +291,8 @@ DROP_RISERS = {"KICK": 1, "PCHG_D": 2, "PCHG_B": 3}
 def drop():
     # the logic sits under the capacitor's upper right corner; kick, its bottom plate, shields the top plate
     # (sense) from the logic's wires
-    cell = ly.create_cell("ll_drop")
-    table = {row[0]: row for row in DROP}
-    tracks = logic_tracks(DROP_TRACKS, DROP_RISERS)
-    yn, yp, x0, pitch = 2.4, 6.3, 2.0, 1.2
-    risers = {net: x0 + i * pitch for net, i in DROP_RISERS.items()}
-    ch = Channels(cell, tracks, risers)
-    columns(cell, ch, table, DROP_COLUMNS, x0, pitch, yn, yp)
-    m = tap(cell, "ntap1", 0.0, yp)
-    ch.pin("u", "VDDA", (m[0] + m[2]) / 2, m[3])
-    m = tap(cell, "ptap1", 0.0, yn, anchor="top")
-    ch.pin("b", "VSS", (m[0] + m[2]) / 2, m[1])
+    cell, table, tracks, risers, ch = logic_cell("ll_drop", DROP, DROP_TRACKS, DROP_RISERS, DROP_RISERS, DROP_COLUMNS)
+    yn, yp, x0, pitch = LOGIC_GRID
     right = x0 + 3 * pitch + 1.0
     box(cell, "pSD", x0 - 0.6, yp - 0.3, x0 + 3 * pitch + 0.6, yp + 0.8)
     box(cell, "NWell", -0.24, yp - 0.62, right, yp + 1.12)

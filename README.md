@@ -5,35 +5,46 @@ SG13G2. A precharged sense node discharges through the subthreshold leakage of o
 (M1), once with its gate at ground and once at V_BIAS = 125 mV. The log of the ratio of the two
 discharge times is V_BIAS/(n kT/q), so capacitance, trip levels and threshold voltage cancel
 (Ituero and López-Vallejo, "Ratio-Based Temperature-Sensing Technique Hardened Against Nanometer
-Process Variations", Section II). The reading in kelvin is T = A/lnR + B, with A and B from a
-two-point trim at 20 and 90 C. It is specified for 0 to 100 C within 2 C on a 1.08 to 1.32 V
-supply.
+Process Variations", Section II). The reading in kelvin is T = A/lnR + B + C/lnR², with A and B
+from a two-point trim at 20 and 90 C and C = c0 + c1 (A - A_ref) a fixed function of A that takes
+out the curvature of M1's own law (constants in benches/reading.py and in the datasheet). It is
+specified for 0 to 100 C within 2 C on a 1.08 to 1.32 V supply.
 
 ```
  VREF ──[ll_bias]──┬── VBIAS string, 48 rhigh units ── VBIAS 125 mV (1.9 pF) ───────────┐
-                   └── detector string, 48 units ── VH 300 mV, VL 150 mV, VBN 275 mV     │
+                   └── detector string, 48 units ── VH 325 mV, VL 175 mV, VBN 275 mV     │
                                                       │            │                   │
  VDDA ──[ll_precharge]──┐                             │            │                   │
            PCHG_N ──────┤ SENSE ──┬──[ll_trip on VH]──┼── TRIP_HI ─┼──> ll_ctrl        │
-                        │         └──[ll_trip on VL]──┴────────────┴── TRIP_LO ──>     │
-                   [ll_sense: C_S 121 fF, M1 4.5/0.25 um]──GATE──[ll_gate_select]──────┘ SEL
+      PCHG_N, SEL ──[ll_drop]──┤  └──[ll_trip on VL]──┴────────────┴── TRIP_LO ──>     │
+                   [ll_sense: C_S 0.50 pF, M1 9/0.27 um]──GATE──[ll_gate_select]──────┘ SEL
 ```
 
-The analog core `ll_core` (circuit/) holds five leaf blocks, each a hand-written SPICE
-subcircuit, and is drawn by one klayout.db script (layout/ll_core.py). The controller `ll_ctrl`
-(rtl/) is synthesisable SystemVerilog, taken through the kit's stock OpenROAD flow (flow/). It
-counts each discharge from the TRIP_HI edge to the TRIP_LO edge with a 250 MHz clock, so the
-precharge level, the drop across the precharge switch and the release kick cancel, and encodes
-both counts as log2, so that its 14-bit code is log2(t0/tB) with 9 fractional bits. A real-number
-model of the core (rtl/ll_core_model.sv), fitted from block runs at each corner, carries the long
-sweeps. `doc/datasheet.rst` is the reference manual of the macro.
+The analog core `ll_core` (circuit/) holds six leaf blocks, each a hand-written SPICE subcircuit,
+and is drawn by one klayout.db script (layout/ll_core.py). The controller `ll_ctrl` (rtl/) is
+synthesisable SystemVerilog, taken through the kit's stock OpenROAD flow (flow/). It counts each
+discharge from the TRIP_HI edge to the TRIP_LO edge with a 250 MHz clock, so everything before
+V_H cancels (the precharge level, the drop across the precharge switch, its release kick and the
+release drop), and encodes both counts as log2, so that its 14-bit code is log2(t0/tB) with 9
+fractional bits. A real-number model of the core (rtl/ll_core_model.sv), fitted from block runs
+at each corner, carries the long sweeps. `doc/datasheet.rst` is the reference manual of the
+macro.
+
+At the release of a discharge with M1's gate at ground, ll_drop pulls the lower plate of a 1.04 pF
+capacitor on SENSE from VDDA to ground, so SENSE falls from VDDA to about a third of VDDA, 45 mV
+or more above the upper trip at 1.08 V and 0 C on the schematic, and the untimed fall before V_H is
+short. With the gate at V_BIAS nothing moves, so VBIAS never sees the drop. SENSE carries 1.57 pF
+in all, which makes the hot discharges slow (tB at ff, 100 C about 0.15 us) while the slowest
+mismatch sample at ss, 0 C still converts within 24 ms.
 
 VBIAS has a string of its own and serves M1's gate alone. The detectors' levels and their bias tap
 VBN come from a second string, so a detector that switches does not kick VBIAS. The two detectors
 are one design. Each is a current-starved Schmitt trigger whose thick-oxide input PMOS takes its
-source from a follower on its level tap, so the trip sits near the tap and both detectors work at
-one operating point. Their bias and switching current comes from VDDA through a mirror biased from
-VBN, and VREF feeds only the strings and gates.
+source from a follower on its level tap, with a head current of four times the bias, so that the
+input and the follower carry equal currents at the trip and the trip sits within about 20 mV of
+the tap. Their bias and switching current comes from VDDA through a mirror biased from VBN, and
+VREF feeds only the strings and gates. TRIP_HI and TRIP_LO run between VSS tracks, away from
+every level net and SENSE.
 
 ![layout of ll_core](doc/ll_core_layout.png)
 
@@ -49,76 +60,73 @@ the plan that are not met, are listed in `signoff/pending`.
 
 | Run | Command |
 |---|---|
-| C5 | `.ci/run` on a clean clone of commit 89e09f6 with an empty HOME, which runs `signoff run` on signoff/ll_core.toml and signoff/lumen_leak.toml |
-| C6 | `.ci/run` on a clean clone of commit e73d6f4 with an empty HOME |
-| SP1 | `make spread` at commit 7d1d31e |
+| C9 | `.ci/run` on a clean clone of commit 905b637 with an empty HOME, which runs `signoff run` on signoff/ll_core.toml and signoff/lumen_leak.toml |
+| S2 | `signoff sim signoff/lumen_leak.toml sweep` on the tree of commit 66b8e17 (extracted core, every corner and 30 mismatch samples), then `python3 benches/curvature.py` on its folders, which fitted the reading's constants |
+| RP1 | `make ripple` on the tree of commit c78d1e2 |
+| SP2 | `make spread` at commit 905b637 |
+| XR2 | `make crossings` on the tree of commit 905b637, with sense_other and m1_ic run by hand after the target stopped on trip_pair's miss at ff_hot_low (doc/crossings.rst) |
 
 signoff's own tables (build/signoff/NAME/spec/table.md) print "met on the schematic" for the rows
 of signoff/lumen_leak.toml whose benches simulate ll_core, and its notes name the kit buffers of
 the benches as simulated from their SPICE netlists. The ll_core in those runs is the extraction
-(cells.spice in each run folder).
+(cells.spice in each run folder). The margin is the figure's distance from its limit, as a share of
+the limit.
 
-| Row of the specification | Limit | Figure (C5) | Source |
+| Row of the specification | Limit | Figure (C9) | Margin | Source |
+|---|---|---|---|---|
+| Log ratio falls at each temperature step, typical (function_typical) | at least 0.02 | 0.0863 | 331% | extracted |
+| The same at every corner (function_corners) | at least 0.02 | 0.0860 (sf) to 0.0931 (ff) | 330% | extracted |
+| The extracted core alone, tt, ss, ff (function_drawn) | at least 0.02 | 0.0863, 0.0872, 0.0930 | 331% | extracted |
+| Error after trim at 20 and 90 C, 0 to 100 C (error_trimmed) | within 2.0 C | 0.47 C at ff; 0.24 C at best (1.82 C at ff without the curvature term) | 77% | extracted |
+| Mismatch, mean and 3 sigma, 1.08 V, 30 samples, 0 C | within 2.5 C | -0.46 to 0.27 C | 81% | extracted |
+| The same at 50 C | within 2.5 C | -0.39 to 0.19 C | 84% | extracted |
+| The same at 75 C | within 2.5 C | -0.36 to 0.07 C | 85% | extracted |
+| The same at 100 C | within 2.5 C | -0.02 to 0.47 C | 81% | extracted |
+| Shift of the reading over 1.08 to 1.32 V, 50 C (supply_shift) | at most 1.5 C | 0.11 C at fs | 93% | extracted |
+| Conversion time, ss, 0 C, 1.08 V (conversion_time) | at most 30 ms | 17.9 ms | 40% | extracted |
+| Slowest of 30 mismatch samples, ss, 0 C (mismatch_finishing) | at most 30 ms | 23.9 ms | 20% | extracted |
+| Analog supply current, tt, 27 C (supply_current) | at most 4 uA | 3.24 uA | 19% | extracted |
+| Model against transistors (model_agreement) | within 0.5 C | 0.025 tt, 0.015 ss, 0.088 ff, 0.015 sf, 0.037 fs C | 82% | model and extracted |
+| Failed checks of the controller's testbench (logic_bench) | 0 | 0 of 1383 | met | model and RTL |
+| Raw counts against the pulse widths (raw_counts) | at most 1 count | 0.85 | 15% | model and RTL |
+| Outputs unknown after reset in Icarus (logic_reset) | 0 | 0 | met | RTL |
+| Setup slack, slow and fast, 5% derate (flow_setup) | at least 0 | 0.226 ns (slow) | 0.226 ns | routed netlist |
+| Hold slack, slow and fast, 5% derate (flow_hold) | at least 0 | 0.108 ns (fast) | 0.108 ns | routed netlist |
+| Routing and antenna violations (flow_violations) | 0 | 0 | met | routed layout |
+| Stretch: error after a one-point trim at 50 C (error_one_point) | within 3 C | 3.53 C at ff (missed); 0.11 C at tt | -18% | extracted |
+| Stretch: quantisation step at 100 C, tt (quantisation) | at most 0.5 C | 0.49 C | 2% | model |
+
+The project's own rows, all from C9:
+
+| Row | Limit | Figure | Margin |
 |---|---|---|---|
-| Log ratio falls at each temperature step, typical (function_typical) | at least 0.02 | 0.0871 | extracted |
-| The same at every corner (function_corners) | at least 0.02 | 0.0871 (tt) to 0.0918 (ff) | extracted |
-| The extracted core alone, tt, ss, ff (function_drawn) | at least 0.02 | 0.0871, 0.0881, 0.0917 (C6: 0.0870, 0.0881, 0.0917) | extracted |
-| Error after trim at 20 and 90 C, 0 to 100 C (error_trimmed) | within 2.0 C | 1.97 C at ff; 0.68 C at best | extracted |
-| Mismatch, mean and 3 sigma, 1.08 V, 30 samples, 0 C | within 2.5 C | 0.90 to 1.61 C | extracted |
-| The same at 50 C | within 2.5 C | -1.48 to -0.76 C | extracted |
-| The same at 75 C | within 2.5 C | -1.15 to -0.57 C | extracted |
-| The same at 100 C | within 2.5 C | 0.58 to 1.20 C | extracted |
-| Shift of the reading over 1.08 to 1.32 V, 50 C (supply_shift) | at most 1.5 C | 0.094 C at fs | extracted |
-| Conversion time, ss, 0 C, 1.08 V (conversion_time) | at most 30 ms | 18.9 ms | extracted |
-| Slowest of 30 mismatch samples, ss, 0 C (mismatch_finishing) | at most 30 ms | 28.1 ms | extracted |
-| Analog supply current, tt, 27 C (supply_current) | at most 4 uA | 2.95 uA | extracted |
-| Stability of the core's feedback loops (stability) | at least 45 deg | no loop in the design, open | |
-| Model against transistors (model_agreement) | within 0.5 C | 0.090 tt, 0.042 ss, 0.139 ff, 0.026 sf, 0.098 fs C | model and extracted |
-| Failed checks of the controller's testbench (logic_bench) | 0 | 0 of 1383 | model and RTL |
-| Raw counts against the pulse widths (raw_counts) | at most 1 count | 0.82 | model and RTL |
-| Outputs unknown after reset in Icarus (logic_reset) | 0 | 0 | RTL |
-| Setup slack, slow and fast, 5% derate (flow_setup) | at least 0 | 0.226 ns (slow) | routed netlist |
-| Hold slack, slow and fast, 5% derate (flow_hold) | at least 0 | 0.108 ns (fast) | routed netlist |
-| Routing and antenna violations (flow_violations) | 0 | 0 | routed layout |
-| Stretch: error after a gain trim at 50 C (error_one_point) | within 3 C | 5.59 C at ff, 3.17 C at fs (missed); 1.15 C at best | extracted |
-| Stretch: quantisation step at 100 C, tt (quantisation) | at most 0.5 C | 0.35 C | model |
-
-The project's own rows, all from C5:
-
-| Row | Limit | Figure |
-|---|---|---|
-| Other current onto SENSE over M1's gate-at-ground current (other_current), schematic | at most 0.3% | 0.78% at sf (missed); 0.07% at best |
-| Inversion coefficient of M1 at V_BIAS (inversion_coefficient), schematic | at most 0.05 | 0.022 at ff |
-| trip_raw pulses other than one a discharge (trip_raw_pulses), extracted | 0 | 0 |
-| lnR change with a four times weaker precharge switch (precharge_switch), schematic | at most 0.1% | 0.034% at tt |
-| Reading shift for a 60 mV supply step between the discharges (supply_step), extracted | at most 1.5 C | 0.23 C at sf |
-| Detector window change between the two slopes on ramps (detector_window), schematic | at most 0.3% | 0.24% at tt |
+| Error after trim, the design target (error_margin), extracted | at most 1.0 C | 0.47 C at ff | 53% |
+| The same through the controller's code, 1 C steps (error_margin_code), model | at most 1.0 C | 0.66 C at ff | 34% |
+| Detectors' share of the ratio error on the real discharge (detector_error), extracted | at most 0.3% | 1.81% at ff (missed); 0.50% at best | -503% |
+| VBIAS excursion in the second window (vbias_excursion), extracted | at most 20 uV | 362 uV at ff (missed); 29 uV at best | -1710% |
+| Largest coupling from a trip output to a level net or SENSE (trip_coupling), extracted | at most 0.1 fF | 0.018 fF | 82% |
+| Other current onto SENSE over M1's gate-at-ground current (other_current), schematic | at most 0.3% | 0.25% at sf | 15% |
+| Inversion coefficient of M1 at V_BIAS (inversion_coefficient), schematic | at most 0.05 | 0.040 at ff | 21% |
+| trip_raw pulses other than one a discharge (trip_raw_pulses), extracted | 0 | 0 | met |
+| lnR change with a four times weaker precharge switch (precharge_switch), schematic | at most 0.1% | 0.011% at tt | 89% |
+| Reading shift for a 60 mV supply step between the discharges (supply_step), extracted | at most 1.5 C | 0.54 C at fs | 64% |
+| Detector window change between the two slopes on ramps (detector_window), schematic | at most 0.3% | 0.295% at ff | 2% |
 
 Other figures:
 
 | Quantity | Figure | Source, run |
 |---|---|---|
-| Core area (ll_core.area_um2) | 9445 um2 | layout, C5 |
-| Controller area | 39316 um2 of cells in a 94618 um2 die | routed layout, C5 |
-| Error after trim over 1 C steps through the code | 2.08 C at ff, 0 C; 0.80 C at ss | model, C5 (logic bench) |
-| Code at 100 C, ff, with and without the release dither | 2090 and 2070 (quantisation step 0.51 C and 11.7 C) | model and RTL, C5 |
-| Calibration spread, 3 sigma, trimmed from 1 and from 16 conversions, tt | 1.40 C and 0.32 C | model (noise estimated from .noise), SP1 |
-| VREF's DC load | 1.61 uA at tt, 27 C; 1.22 to 2.52 uA over the corners | extracted, C5 |
-| Largest change of VREF's pin current during a conversion | 28.3 nA at tt, 27 C; 52.8 nA at ff; budget 20 nA, open | extracted, C5 |
-| VBIAS excursion in the second discharge's window | 624 uV at ff, 100 C; budget 20 uV, open | extracted, C5 |
-| tB at 100 C | 181 ns tt, 47 ns ff, 917 ns ss, 395 ns sf, 93 ns fs | extracted, C5 |
-| Wall time of the model bench at one corner | 169 s (ff) to 309 s (tt, with the quantisation sweep) | C5 |
-| Wall time of the flow | 10.6 min | C5 |
-
-C5 took 30.8 minutes on this machine's 8 cores. The spec stage of signoff/lumen_leak.toml took
-21 minutes and its three faults 6.5 minutes. The conversion decks start their transient with uic,
-which made each extracted case about four times as fast (doc/failures.rst, "Bench time on the
-extracted core"). C6 took 25.8 minutes, after core_sweep (signoff/ll_core.toml) also started with
-uic. Every figure of signoff/lumen_leak.toml in C6 is the same as in C5; function_drawn moved by
-less than 4e-5. After C6 the model bench runs core_sweep's own deck, one temperature a deck, in
-place of a copy of it, and `signoff sim signoff/lumen_leak.toml model` then gave model_err_c of
-0.089 (tt), 0.042 (ss), 0.139 (ff), 0.026 (sf) and 0.098 C (fs), each within 3e-4 C of C5, with
-quant_step_c unchanged.
+| Core area (ll_core.area_um2) | 11967 um2 (9445 um2 at commit 977086c, before the drop and sense capacitors grew) | layout, C9 |
+| Controller area | 39316 um2 of cells in a 94618 um2 die | routed layout, C9 |
+| tB at 100 C | 581 ns tt, 2.78 us ss, 154 ns ff, 1.22 us sf, 307 ns fs (47 ns at ff at commit 977086c) | extracted, C9 |
+| The reading's constants | c0 = -778.3858 K, c1 = -2.276117, A_ref = 1589.278 K; one-point B0 = -81.80573 K, C = -868.686 K | extracted, S2 |
+| Calibration spread, 3 sigma, trimmed from 1 and from 16 conversions, tt | 0.50 C and 0.14 C | model (noise estimated from .noise), SP2 |
+| VREF's DC load | 1.61 uA at tt, 27 C; 1.19 to 2.52 uA over the corners | extracted, C9 |
+| Largest change of VREF's pin current during a conversion | 2.6 nA at tt, 27 C; 5.4 nA at ff; budget 20 nA | extracted, C9 |
+| VBIAS excursion in the second discharge's window | 362 uV at ff, 100 C; budget 20 uV, open | extracted, C9 |
+| Ripple of 20 mV on VDD, 0.1 to 10 MHz, shift of one test-mode conversion at 100 C | up to 0.99 C at tt, 1.44 C at ff | extracted, RP1 |
+| Ripple of 1 mV on VREF, 0.1 to 10 MHz, the same | up to 0.15 C at tt, 0.26 C at ff | extracted, RP1 |
+| Wall time of C9 | 34.2 min (spec stage of lumen_leak 26.7 min, its faults 5.5 min), with make spread running beside it for about 20 of them | C9 |
 
 ## Use
 
@@ -135,6 +143,9 @@ with its flow scripts under `FLOW_HOME`, Yosys, signoff and the IHP SG13G2 PDK u
     make test             # unit tests, then signoff run on every configuration in signoff/, then signoff/pending
     make datasheet-plots  # the datasheet's plots from the run folder that make test leaves
     make crossings        # each block's shortest bench at the crossings of the ranges (outside CI)
+    make ripple           # conversions at 100 C with ripple on VDD and on VREF, tt and ff (outside CI)
+    python3 benches/curvature.py build/signoff/lumen_leak/spec/sweep/*
+                          # fits the reading's curvature constants from a finished sweep
 
 `.ci/run` installs the packages that these commands use and then runs `make test`. Python's
 matplotlib, which only the plot script and its tests use, comes from PyPI.
@@ -147,7 +158,7 @@ a configuration is signed off. SIGNOFF OPEN means that everything that failed st
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/ll_core.toml | analog | DRC with the kit's deck, LVS, capacitance extraction, and function_drawn from core_sweep on the extracted core at tt, ss and ff |
-| signoff/lumen_leak.toml | models | every row of the specification and the project's own rows; sweep, convert and supply simulate the extracted core with the controller, model fits the model and compares it with its own sweep of the extracted core, logic runs the controller's testbench and flow the OpenROAD flow |
+| signoff/lumen_leak.toml | models | every row of the specification and the project's own rows; sweep, convert and supply simulate the extracted core with the controller, model fits the model and compares it with its own sweep of the extracted core, logic runs the controller's testbench, flow the OpenROAD flow, and couplings reads the extracted netlist |
 
 The block benches sense_other, m1_ic and trip_pair, and the precharge bench (which alters the
 precharge switch of the schematic), run on the schematic leaves.
@@ -158,7 +169,7 @@ The planted faults are patches that signoff applies to a copy:
 |---|---|---|
 | tests/faults/gate_select_swapped.patch | the gate selector's control swapped in schematic and layout | function_typical |
 | tests/faults/trip_input_thin_oxide.patch | each detector's input PMOS in thin oxide, in schematic and layout; this moves the trip levels that the model fits | detector_window |
-| tests/faults/vh_tap_low.patch | the layout takes VH two string units low | LVS (signoff/ll_core.toml) |
+| tests/faults/vh_tap_low.patch | the layout takes VH one string unit low (two would land on VBN's node) | LVS (signoff/ll_core.toml) |
 | tests/faults/sync_unequal.patch | the upper trip taken from the first stage of its synchroniser | raw_counts |
 
 ## Controller
