@@ -61,6 +61,7 @@ the plan that are not met, are listed in `signoff/pending`.
 | Run | Command |
 |---|---|
 | C9 | `.ci/run` on a clean clone of commit 905b637 with an empty HOME, which runs `signoff run` on signoff/ll_core.toml and signoff/lumen_leak.toml |
+| C10 | `.ci/run` on a clean clone of commit 414dbc2 (this README's figures and the datasheet written in), with an empty HOME; every figure of signoff's values table equal to C9's |
 | S2 | `signoff sim signoff/lumen_leak.toml sweep` on the tree of commit 66b8e17 (extracted core, every corner and 30 mismatch samples), then `python3 benches/curvature.py` on its folders, which fitted the reading's constants |
 | RP1 | `make ripple` on the tree of commit c78d1e2 |
 | SP2 | `make spread` at commit 905b637 |
@@ -127,6 +128,7 @@ Other figures:
 | Ripple of 20 mV on VDD, 0.1 to 10 MHz, shift of one test-mode conversion at 100 C | up to 0.99 C at tt, 1.44 C at ff | extracted, RP1 |
 | Ripple of 1 mV on VREF, 0.1 to 10 MHz, the same | up to 0.15 C at tt, 0.26 C at ff | extracted, RP1 |
 | Wall time of C9 | 34.2 min (spec stage of lumen_leak 26.7 min, its faults 5.5 min), with make spread running beside it for about 20 of them | C9 |
+| Wall time of C10 | 31.1 min (spec stage of lumen_leak 23.8 min, its faults 5.7 min), alone on the machine | C10 |
 
 ## Use
 
