@@ -282,7 +282,8 @@ conversion at 100 C, where the discharges are fastest, by the amounts below (tri
 conversions at 20 and 90 C, one phase of the sine, extracted core, run RP1). A fast discharge
 samples a ripple rather than averaging it. In normal mode the short discharges at 100 C are
 repeated up to 64 times, which averages a ripple that is not locked to clk again, so the figures
-below bound a single discharge.
+below bound a single discharge. Other phases of the sine and wideband noise on the pins were not
+run.
 
 .. list-table::
    :header-rows: 1
