@@ -163,14 +163,16 @@ def reference_pin(found, labels):
             "vref_change_na_max": max(need(found, f"vref_change_na_{label}") for label in labels)}
 
 
-def supply(found):
-    """Trim at 1.2 V from the 20 and 90 C pairs, then the shift of the 50 C reading."""
+def trimmed_reader(found):
+    """The reading of any case, in Celsius, with the trim from the cases at 20 and 90 C."""
     lnr = {temp: log_ratio(need(found, f"t0_{temp}c"), need(found, f"tb_{temp}c")) for temp in TRIM_POINTS}
     trim = two_point_trim(lnr)
+    return lambda name: reading_c(log_ratio(need(found, f"t0_{name}"), need(found, f"tb_{name}")), *trim)
 
-    def read(name):
-        return reading_c(log_ratio(need(found, f"t0_{name}"), need(found, f"tb_{name}")), *trim)
 
+def supply(found):
+    """Trim at 1.2 V from the 20 and 90 C pairs, then the shift of the 50 C reading."""
+    read = trimmed_reader(found)
     reference = read("1v20")
     figures = {f"shift_{name}_c": read(name) - reference for name in ("1v08", "1v32")}
     figures["shift_abs_max_c"] = abs(worst([figures["shift_1v08_c"], figures["shift_1v32_c"]]))
@@ -195,12 +197,7 @@ def ripple(found):
     labels = sorted(name[3:] for name in found if re.match(r"t0_v(dd|ref)_", name))
     if not labels:
         raise Missing("no ripple case")
-    lnr = {temp: log_ratio(need(found, f"t0_{temp}c"), need(found, f"tb_{temp}c")) for temp in TRIM_POINTS}
-    trim = two_point_trim(lnr)
-
-    def read(name):
-        return reading_c(log_ratio(need(found, f"t0_{name}"), need(found, f"tb_{name}")), *trim)
-
+    read = trimmed_reader(found)
     reference = read("100c")
     figures = {f"shift_{label}_c": read(label) - reference for label in labels}
     for pin in sorted({label.split("_")[0] for label in labels}):
