@@ -18,6 +18,7 @@ module logic_tb;
     wire         trip_lo;
     wire         pchg_n;
     wire         sel;
+    wire         pd;
     wire         busy;
     wire         done;
     wire  [13:0] code;
@@ -33,7 +34,7 @@ module logic_tb;
     ll_ctrl dut (
         .clk(clk), .rst_n(rst_n), .start(start), .test_mode(test_mode), .strobe(strobe),
         .test_sel(test_sel), .trip_hi(trip_hi), .trip_lo(trip_lo), .pchg_n(pchg_n), .sel(sel),
-        .busy(busy), .done(done), .code(code), .overflow(overflow), .trip_raw(trip_raw), .sdo(sdo)
+        .pd(pd), .busy(busy), .done(done), .code(code), .overflow(overflow), .trip_raw(trip_raw), .sdo(sdo)
     );
 
     ll_core_model core (.pchg_n(pchg_n), .sel(sel), .trip_hi(trip_hi), .trip_lo(trip_lo));

@@ -5,7 +5,7 @@
 .param level={vdd}
 
 xcore vdda 0 vref pchg_n sel trip_hi trip_lo ll_core
-xctrl vdd 0 rst_n test_mode start strobe test_sel pchg_n sel trip_hi trip_lo trip_raw busy done sdo ctrl_io
+xctrl vdd 0 rst_n test_mode start strobe test_sel pchg_n sel pd trip_hi trip_lo trip_raw busy done sdo ctrl_io
 
 * core supply of the tile and the reference rise together from 0 V in 10 us; the step source is
 * moved by the tester between the discharges, and the ripple sources are zero but in the ripple cases

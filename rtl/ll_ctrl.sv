@@ -11,6 +11,7 @@ module ll_ctrl (
     input  logic        trip_lo,
     output logic        pchg_n,
     output logic        sel,
+    output logic        pd,
     output logic        busy,
     output logic        done,
     output logic [13:0] code,
@@ -105,6 +106,7 @@ module ll_ctrl (
     logic                       normalising;
     logic [5:0]                 dither_step;
     logic [TAP_BITS+5:0]        dither_product;
+    logic                       idle;
 
     // reset
     // copied through always_comb, which runs once at time zero after the flip-flops wait,
@@ -166,6 +168,7 @@ module ll_ctrl (
     always_ff @(posedge controller_clock or negedge reset_n) begin
         if (!reset_n) begin
             phase          <= IDLE;
+            idle           <= 1'b1;
             busy           <= 1'b0;
             done           <= 1'b0;
             sel_normal     <= 1'b0;
@@ -181,6 +184,7 @@ module ll_ctrl (
             tap_select     <= '0;
         end else begin
             phase      <= phase_next;
+            idle       <= phase_next == IDLE;
             busy       <= phase_next != IDLE;
             done       <= (phase != IDLE) && (phase_next == IDLE);
             sel_normal <= (phase_next == PRE1) || (phase_next == DIS1);
@@ -330,6 +334,10 @@ module ll_ctrl (
     // not registered in test mode, so a change made during pre1 reaches the core at once and
     // vbias has the whole precharge to settle
     assign sel = test_mode ? test_sel : sel_normal;
+
+    // core power-down
+    // the core stays on through test mode, which the tester sets before it steps
+    assign pd = idle && !test_mode;
 
     // tester pulse
     // gated with pchg_n: a precharge pulls trip_lo low before trip_hi, which would
