@@ -11,16 +11,13 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: rtl layout
 
 # the controller alone, for the ngspice benches; the model is the logic bench's
-CONTROLLER_RTL := rtl/ll_ctrl.sv rtl/ll_delay_line.sv rtl/ll_log2_table.sv
+CONTROLLER_RTL := rtl/ll_ctrl.sv rtl/ll_clock_gate.sv rtl/ll_delay_line.sv rtl/ll_log2.sv
 
 rtl: build/rtl/ll_ctrl.vvp
 
 build/rtl/ll_ctrl.vvp: $(CONTROLLER_RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s ll_ctrl -o $@ $(CONTROLLER_RTL)
-
-rtl/ll_log2_table.sv: rtl/ll_log2_table.py
-	$(PYTHON) $<
 
 # the controller's testbench around the model, as signoff runs it
 logic:

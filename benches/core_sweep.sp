@@ -1,6 +1,6 @@
 lumen-leak analog core alone: both discharges at the six temperatures
 
-xcore vdda 0 vref pchg_n sel trip_hi trip_lo ll_core
+xcore vdda 0 vref pchg_n sel pd trip_hi trip_lo ll_core
 
 * pins through kit buffers, loaded as the controller loads them
 xbuf_pchg_n pchg_n pchg_n_in vdd 0 sg13g2_buf_2
@@ -20,6 +20,8 @@ vpchg pchg_source 0 pulse(0 {vdd} 16.384u 1n 1n 1 2)
 rpchg pchg_source pchg_n_in 1k
 vsel sel_source 0 pwl(0 0 10u {gate_level*vdd})
 rsel sel_source sel_in 1k
+vpd pd_source 0 0
+rpd pd_source pd 1k
 
 .control
 set steps = 0

@@ -24,6 +24,16 @@ CORNERS = {
     "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", 0.88),
 }
 LINE_CELLS = "release_line.stage*"
+
+# power: activity from a gate-level simulation of the routed netlist with the core's model at tt,
+# 27 C, one window between conversions and one conversion, at the typical Liberty and nominal wiring
+POWER_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_VERILOG = ["ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v",
+               "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v"]
+POWER_BENCH = ["benches/power_tb.sv", "rtl/ll_core_model.sv"]
+POWER_PARAMS = "tests/cases/model_params/tt.txt"
+POWER_CELSIUS = 27.0
+POWER_WINDOWS = ("idle", "conversion")
 NO_PATH_NS = 1e6
 
 TIMING = """
@@ -51,6 +61,27 @@ foreach cell [get_cells $line_cells] {
     set output [get_nets -of_objects [get_pins -of_objects $cell -filter "direction == output"]]
     puts "line_cell [get_full_name $cell] [get_property $cell ref_name] [get_full_name $input] [get_full_name $output]"
 }
+"""
+
+
+DELAYS = """
+read_liberty $liberty
+read_db $odb
+read_spef $spef
+set ::clock_tree_built 1
+read_sdc $sdc
+write_sdf -divider . $sdf
+"""
+
+POWER = """
+read_liberty $liberty
+read_db $odb
+read_spef $spef
+set ::clock_tree_built 1
+read_sdc $sdc
+read_vcd -scope power_tb/dut $vcd
+report_activity_annotation
+report_power -digits 9
 """
 
 
@@ -173,6 +204,86 @@ def time_corner(corner, results, folder):
     return log
 
 
+def openroad(script, log_path, what):
+    with open(log_path, "w") as log:
+        status = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
+                                stdout=log, stderr=subprocess.STDOUT, cwd=script.parent).returncode
+    log = log_path.read_text()
+    if status or re.search(r"^(Error|\[ERROR)", log, re.M):
+        raise Failed(f"{what} did not run cleanly; see {log_path}")
+    return log
+
+
+def power_settings(results):
+    return {
+        "liberty": pathlib.Path(os.environ["PDK_ROOT"]) / LIBRARY / POWER_LIBERTY,
+        "odb": results / "6_final.odb",
+        "spef": results / "6_final.spef",
+        "sdc": SDC,
+    }
+
+
+def simulate_window(results, folder, window):
+    """Gate-level run of the routed netlist with its typical delays for one window; gives its VCD and
+    its length in ns. Without the delays the gated clocks race their data in the simulator."""
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = pathlib.Path(os.environ["PDK_ROOT"])
+    built = folder / "power.vvp"
+    sdf = folder / "typical.sdf"
+    if not sdf.exists():
+        script = folder / "delays.tcl"
+        settings = power_settings(results) | {"sdf": sdf}
+        script.write_text("".join(f"set {name} {{{value}}}\n" for name, value in settings.items()) + DELAYS)
+        openroad(script, folder / "delays.log", "the delay file")
+        if not sdf.is_file():
+            raise Failed(f"no delay file was written; see {folder / 'delays.log'}")
+    if not built.exists():
+        # -gspecify: the kit models take their clocks and data through the nets of their timing checks
+        command = ["iverilog", "-g2012", "-gspecify", "-s", "power_tb", "-o", str(built), *(str(ROOT / path) for path in POWER_BENCH),
+                   str(results / "6_final.v"), *(str(kit / path) for path in KIT_VERILOG)]
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        (folder / "compile.log").write_text(done.stdout + done.stderr)
+        if done.returncode:
+            raise Failed(f"the routed netlist did not compile for simulation; see {folder / 'compile.log'}")
+    run = folder / window
+    run.mkdir(exist_ok=True)
+    done = subprocess.run(["vvp", "-n", str(built), f"+params={ROOT / POWER_PARAMS}", f"+window={window}",
+                           f"+celsius={POWER_CELSIUS:g}", f"+sdf={sdf}"], cwd=run, capture_output=True, text=True)
+    (run / "simulation.log").write_text(done.stdout + done.stderr)
+    found = re.findall(r"^window_ns = (\S+)$", done.stdout, re.M)
+    if done.returncode or "end of test power" not in done.stdout or len(found) != 1:
+        raise Failed(f"the {window} simulation did not finish; see {run / 'simulation.log'}")
+    return run / "power.vcd", float(found[0])
+
+
+def cell_area(report):
+    """Area of the synthesised cells in um2, from the synthesis statistics."""
+    found = re.findall(r"Chip area for module '\\?ll_ctrl': (\S+)", report)
+    if len(found) != 1:
+        raise Failed("the synthesis statistics give no single area for ll_ctrl")
+    return float(found[0])
+
+
+def total_power(log):
+    """Total power in W from report_power."""
+    rows = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s", log, re.M)
+    if len(rows) != 1:
+        raise Failed("the power report has no single total")
+    try:
+        return float(rows[0][3])
+    except ValueError:
+        raise Failed(f"unreadable total power '{rows[0][3]}'") from None
+
+
+def window_power(results, folder, window):
+    vcd, length_ns = simulate_window(results, folder, window)
+    script = vcd.parent / "power.tcl"
+    settings = power_settings(results) | {"vcd": vcd}
+    script.write_text("".join(f"set {name} {{{value}}}\n" for name, value in settings.items()) + POWER)
+    log = openroad(script, vcd.parent / "power.log", f"the {window} power report")
+    return total_power(log), length_ns
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=pathlib.Path,
@@ -206,6 +317,8 @@ def main(argv):
         if len(set(antennas)) != 1:
             raise Failed("the corners disagree on the antenna count")
         least = worst(corners)
+        area = cell_area((reports / "synth_stat.txt").read_text())
+        power = {window: window_power(results, work / "power", window) for window in POWER_WINDOWS}
     except (Failed, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -216,6 +329,13 @@ def main(argv):
     print(f"setup_slack_ns = {least['setup'][0]:.3f}")
     print(f"hold_slack_ns = {least['hold'][0]:.3f}")
     print(f"route_violations = {drc + antennas[0]}")
+    idle_watts, _ = power["idle"]
+    conversion_watts, conversion_ns = power["conversion"]
+    print(f"cell_area_um2 = {area:.1f}")
+    print(f"idle_power_uw = {idle_watts * 1e6:.4f}")
+    print(f"conversion_power_uw = {conversion_watts * 1e6:.3f}")
+    print(f"conversion_us = {conversion_ns / 1e3:.2f}")
+    print(f"controller_energy_nj = {conversion_watts * conversion_ns:.4f}")
     print(f"flow_minutes = {minutes:.1f}")
     return 0
 

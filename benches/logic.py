@@ -12,7 +12,9 @@ import sys
 import reading
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CONTROLLER = ["rtl/ll_ctrl.sv", "rtl/ll_delay_line.sv", "rtl/ll_log2_table.sv"]
+CONTROLLER = ["rtl/ll_ctrl.sv", "rtl/ll_clock_gate.sv", "rtl/ll_delay_line.sv", "rtl/ll_log2.sv"]
+ENCODER = ["benches/log2_tb.sv", "rtl/ll_log2.sv"]
+ENCODER_FIGURES = ("log2_error_lsb", "log2_count_error_lsb", "log2_clocks")
 MODEL = ROOT / "rtl" / "ll_core_model.sv"
 PARAMS = ROOT / "tests" / "cases" / "model_params"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -167,6 +169,36 @@ def compile_bench(folder, model):
     if done.returncode:
         raise Failed(f"iverilog failed; see {folder / 'compile.log'}")
     return built
+
+
+def encoder(folder):
+    """The log2 encoder against exact log2 of every normalised value and of counts over every octave."""
+    built = folder / "encoder.vvp"
+    command = ["iverilog", "-g2012", "-s", "log2_tb", "-o", str(built), *(str(ROOT / path) for path in ENCODER)]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "encoder_compile.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise Failed(f"iverilog failed on the encoder; see {folder / 'encoder_compile.log'}")
+    done = subprocess.run(["vvp", "-n", str(built)], cwd=folder, capture_output=True, text=True)
+    log = folder / "encoder.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise Failed(f"encoder: vvp exited with {done.returncode}; see {log}")
+    figures = {}
+    for name, value in re.findall(r"^(log2_\w+) = (\S+)$", done.stdout, re.M):
+        if name in figures:
+            raise Failed(f"the encoder bench gives {name} twice")
+        figures[name] = float(value)
+    missing = [name for name in ENCODER_FIGURES if name not in figures]
+    if missing:
+        raise Failed(f"the encoder bench gives no {', '.join(missing)}")
+    found = parse("\n".join(line for line in done.stdout.splitlines() if not line.startswith("log2_")), "log2")
+    faults = [name for name, passed in found["checks"] if not passed]
+    if not found["checks"]:
+        raise Failed("the encoder bench made no checks")
+    figures["encoder_checks"] = len(found["checks"])
+    figures["encoder_failures"] = len(faults)
+    return figures, faults
 
 
 def fine_temps(index, split, sweep=FINE):
@@ -349,6 +381,7 @@ def main(argv):
                         help="print quant_step_c at tt for this parameter file only")
     parser.add_argument("--spread", type=pathlib.Path, metavar="PARAMS",
                         help="print the calibration spread at tt for this parameter file only")
+    parser.add_argument("--encoder", action="store_true", help="run the log2 encoder's bench only")
     options = parser.parse_args(argv[1:])
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -362,9 +395,23 @@ def main(argv):
             for name, value in spread(options.spread, folder, options.model.resolve()).items():
                 print(f"{name} = {value:.6g}")
             return 0
+        if options.encoder:
+            values, faults = encoder(folder)
+            for name in faults:
+                print(f"failed: {name}")
+            for name, value in values.items():
+                print(f"{name} = {value:.6g}")
+            return 0
         params = parameter_files(options.params.resolve())
-        results = run_all(folder, options.model.resolve(), params, jobs(params))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
+            encoded = side.submit(encoder, folder)
+            results = run_all(folder, options.model.resolve(), params, jobs(params))
+            encoder_values, encoder_faults = encoded.result()
         values, faults = figures(results)
+        values.update(encoder_values)
+        faults += encoder_faults
+        values["checks"] += encoder_values["encoder_checks"]
+        values["failures"] = len(faults)
         write_sweeps(folder, results)
     except (OSError, Failed, reading.Missing, KeyError, StopIteration, ZeroDivisionError) as error:
         print(f"logic.py: {error}", file=sys.stderr)

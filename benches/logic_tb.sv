@@ -5,6 +5,7 @@ module logic_tb;
     localparam real CLK_NS       = 4.0;
     localparam real PRECHARGE_NS = 16384.0;
     localparam int  TIMEOUT_CLK  = 1 << 24;
+    localparam int  COUNT_LIMIT  = 7 << 20;
     localparam real TRIM_LOW_C   = 20.0;
     localparam real TRIM_HIGH_C  = 90.0;
 
@@ -37,7 +38,7 @@ module logic_tb;
         .pd(pd), .busy(busy), .done(done), .code(code), .overflow(overflow), .trip_raw(trip_raw), .sdo(sdo)
     );
 
-    ll_core_model core (.pchg_n(pchg_n), .sel(sel), .trip_hi(trip_hi), .trip_lo(trip_lo));
+    ll_core_model core (.pchg_n(pchg_n), .sel(sel), .pd(pd), .trip_hi(trip_hi), .trip_lo(trip_lo));
 
     // count clock
     always begin
@@ -101,7 +102,21 @@ module logic_tb;
     end
     always @(negedge trip_raw) raw_width[sel] = $realtime - raw_rise;
 
+    // core power-down: pd falls on the edge that starts the first precharge, a whole precharge
+    // before the first release, and is high again from the end of the conversion
+    real pd_fall;
+    real first_release;
+
+    always @(negedge pd) pd_fall = $realtime;
+    always @(posedge pchg_n) if (first_release < 0.0) first_release = $realtime;
+
+    function automatic bit power_down_ok();
+        return pd === 1'b1 && pd_fall >= 0.0 && first_release - pd_fall > (PRECHARGE_NS - CLK_NS);
+    endfunction
+
     task automatic clear_monitors();
+        pd_fall = -1.0;
+        first_release = -1.0;
         done_pulses = 0;
         busy_drops = 0;
         done_width_ns = 0.0;
@@ -185,6 +200,7 @@ module logic_tb;
             convert(celsius, result, overflowed, clocks);
             report(celsius, result, overflowed);
             check(one_done(), $sformatf("done_pulse %.2f", celsius));
+            check(power_down_ok(), $sformatf("power_down %.2f", celsius));
         end
     endtask
 
@@ -333,7 +349,7 @@ module logic_tb;
     task automatic trip_lo_stuck();
         int result, clean;
         bit overflowed;
-        longint clocks, clean_clocks;
+        longint clocks, clean_clocks, upper_clocks;
         power_up();
         reference(50.0, clean, clean_clocks);
         force trip_lo = 1'b0;
@@ -341,7 +357,10 @@ module logic_tb;
         release trip_lo;
         $display("stuck_low clocks=%0d code=%0d overflow=%0d", clocks, result, overflowed);
         check(overflowed && result == 14'h3fff && one_done(), "trip_lo_stuck_overflow");
-        check(clocks >= 4096 + (1 << 23) && clocks < 4096 + (1 << 23) + 64, "trip_lo_stuck_time");
+        // the window opens at the upper trip and never closes, so the count stops COUNT_LIMIT clk after it
+        upper_clocks = longint'((hi_time - release_time) / CLK_NS);
+        $display("stuck_low upper_clocks=%0d", upper_clocks);
+        check(clocks >= 4096 + upper_clocks + COUNT_LIMIT && clocks < 4096 + upper_clocks + COUNT_LIMIT + 64, "trip_lo_stuck_time");
         // overflow stays until the next start, which clears it
         repeat (100) @(negedge clk);
         check(overflow === 1'b1, "trip_lo_stuck_overflow_held");
@@ -423,6 +442,10 @@ module logic_tb;
         end
     endtask
 
+    int root_edges;
+
+    always @(posedge dut.root_clock) root_edges++;
+
     task automatic strobe_in_normal_mode();
         int result, clean;
         bit overflowed;
@@ -434,11 +457,14 @@ module logic_tb;
             forever strobe_cycle(7.3);
         join_none
         quiet = 1'b1;
+        root_edges = 0;
         repeat (1000) begin
             @(posedge strobe);
-            quiet &= !busy && !done && code == clean && !sdo;
+            quiet &= !busy && !done && code == clean && !sdo && pd;
         end
         check(quiet, "strobe_in_idle");
+        // no clock reaches the flip-flops between conversions
+        check(root_edges == 0, "clock_held_in_idle");
         convert(80.0, result, overflowed, clocks);
         disable strobing;
         check(result == clean && clocks == clean_clocks && one_done(), "strobe_in_conversion");

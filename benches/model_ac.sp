@@ -1,12 +1,12 @@
 lumen-leak model fit: m1's pull on its gate, and the noise on sense
 
 * core from its leaves, sense driven: m1's gate against sense at both gate levels
-xbias vref 0 vbias vh vl vbn ll_bias
+xbias vref 0 0 vbias vh vl vbn ll_bias
 xsel vdda 0 sel vbias gate ll_gate_select
 xsense sense gate 0 ll_sense
 xpre vdda pchg_n sense ll_precharge
-xhi vdda 0 sense vh vbn trip_hi ll_trip
-xlo vdda 0 sense vl vbn trip_lo ll_trip
+xhi vdda 0 sense vh vbn 0 trip_hi ll_trip
+xlo vdda 0 sense vl vbn 0 trip_lo ll_trip
 xload_hi load_hi trip_hi vdda 0 sg13g2_buf_1
 xload_lo load_lo trip_lo vdda 0 sg13g2_buf_1
 vsel sel_source 0 0
@@ -23,12 +23,12 @@ rdrain_g drain_g_source drain_g 1k
 
 * core from its leaves for .noise: sense held through a noiseless resistor, the input a current
 * source into sense, so that the input-referred noise is the current noise onto sense
-xbias_n vref_n 0 vbias_n vh_n vl_n vbn_n ll_bias
+xbias_n vref_n 0 0 vbias_n vh_n vl_n vbn_n ll_bias
 xsel_n vdda 0 sel_n vbias_n gate_n ll_gate_select
 xsense_n sense_n gate_n 0 ll_sense
 xpre_n vdda pchg_n sense_n ll_precharge
-xhi_n vdda 0 sense_n vh_n vbn_n trip_hi_n ll_trip
-xlo_n vdda 0 sense_n vl_n vbn_n trip_lo_n ll_trip
+xhi_n vdda 0 sense_n vh_n vbn_n 0 trip_hi_n ll_trip
+xlo_n vdda 0 sense_n vl_n vbn_n 0 trip_lo_n ll_trip
 xload_hi_n load_hi_n trip_hi_n vdda 0 sg13g2_buf_1
 xload_lo_n load_lo_n trip_lo_n vdda 0 sg13g2_buf_1
 vsel_n sel_n_source 0 0

@@ -3,7 +3,7 @@ lumen-leak model fit: the sense capacitance of the core without m1, and of m1 al
 * the detector run's core without m1, and m1 alone with its gate at ground, for the sense capacitance
 @BENCH_CORE@
 @M1@
-xcore_d vdda 0 vref_d pchg_n sel trip_hi_d trip_lo_d sense_d ll_core_bench
+xcore_d vdda 0 vref_d pchg_n sel pd trip_hi_d trip_lo_d sense_d ll_core_bench
 xload_hi_d load_hi_d trip_hi_d vdda 0 sg13g2_buf_1
 xload_lo_d load_lo_d trip_lo_d vdda 0 sg13g2_buf_1
 vsense_d sense_d_source 0 dc @MID@ ac 1
@@ -14,6 +14,8 @@ rdrain_d drain_d_source drain_d 1k
 
 vsel sel_source 0 0
 rsel sel_source sel 1k
+vpd pd_source 0 0
+rpd pd_source pd 1k
 vpchg pchg_source 0 {vdd}
 rpchg pchg_source pchg_n 1k
 vvdda vdda 0 {vdd}

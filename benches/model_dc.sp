@@ -1,7 +1,7 @@
 lumen-leak model fit: m1 at both gate levels, the other current on sense, and the levels
 
 * m1 with its gate selector and bias string, drain driven
-xbias_m1 vref_m1 0 vbias_m1 vh_m1 vl_m1 vbn_m1 ll_bias
+xbias_m1 vref_m1 0 0 vbias_m1 vh_m1 vl_m1 vbn_m1 ll_bias
 xsel_m1 vdda 0 sel_m1 vbias_m1 gate_m1 ll_gate_select
 xsense_m1 drain_m1 gate_m1 0 ll_sense
 vsel sel_source 0 0
@@ -10,10 +10,10 @@ vdrain drain_source 0 0.2
 rdrain drain_source drain_m1 1k
 
 * sense with m1 removed: precharge switch off, both detectors loaded, their string
-xbias_x vref_x 0 vbias_x vh_x vl_x vbn_x ll_bias
+xbias_x vref_x 0 0 vbias_x vh_x vl_x vbn_x ll_bias
 xpre_x vdda pchg_n_x sense_x ll_precharge
-xhi_x vdda 0 sense_x vh_x vbn_x trip_hi_x ll_trip
-xlo_x vdda 0 sense_x vl_x vbn_x trip_lo_x ll_trip
+xhi_x vdda 0 sense_x vh_x vbn_x 0 trip_hi_x ll_trip
+xlo_x vdda 0 sense_x vl_x vbn_x 0 trip_lo_x ll_trip
 xload_hi_x load_hi_x trip_hi_x vdda 0 sg13g2_buf_1
 xload_lo_x load_lo_x trip_lo_x vdda 0 sg13g2_buf_1
 vpchg pchg_source 0 {vdd}

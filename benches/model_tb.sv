@@ -10,7 +10,7 @@ module model_tb;
     real     window [2];
     realtime upper_at, lower_at;
 
-    ll_core_model core (.pchg_n(pchg_n), .sel(sel), .trip_hi(trip_hi), .trip_lo(trip_lo));
+    ll_core_model core (.pchg_n(pchg_n), .sel(sel), .pd(1'b0), .trip_hi(trip_hi), .trip_lo(trip_lo));
 
     // one precharge of 4096 clk, release, then the trip_hi to trip_lo window as the pins show it
     task automatic measure(input bit level, output real window_ns);

@@ -4,7 +4,7 @@ lumen-leak model fit: the detector pair on sense, discharged by a bench current 
 * switch, both detectors and (on a drawn core) their wiring; m1's drain capacitance stands beside it,
 * and the bench current is m1's current along the fitted discharge, gate pull included
 @BENCH_CORE@
-xcore vdda 0 vref pchg_n sel trip_hi trip_lo sense ll_core_bench
+xcore vdda 0 vref pchg_n sel pd trip_hi trip_lo sense ll_core_bench
 cdrain sense 0 @DRAIN_CAPACITANCE@
 bdischarge sense 0 i=pwl(v(sense),
 @CURRENT@)
@@ -20,6 +20,8 @@ vpchg pchg_source 0 pulse(0 {vdd} @RELEASE@ 1n 1n 1 2)
 rpchg pchg_source pchg_n_in 1k
 vsel sel_source 0 @SEL@
 rsel sel_source sel_in 1k
+vpd pd_source 0 0
+rpd pd_source pd 1k
 vvdda vdda 0 {vdd}
 vvref vref_source 0 {vref}
 rvref vref_source vref 10k

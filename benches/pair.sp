@@ -4,8 +4,11 @@
 
 .param level={vdd}
 
-xcore vdda 0 vref pchg_n sel trip_hi trip_lo ll_core
+xcore vdda 0 vref pchg_n sel core_pd trip_hi trip_lo ll_core
 xctrl vdd 0 rst_n test_mode start strobe test_sel pchg_n sel pd trip_hi trip_lo trip_raw busy done sdo ctrl_io
+
+* the core's power-down: the controller's pd, or in the wake cases a drive of the bench's own
+@CORE_PD@
 
 * core supply of the tile and the reference rise together from 0 V in 10 us; the step source is
 * moved by the tester between the discharges, and the ripple sources are zero but in the ripple cases
@@ -23,7 +26,9 @@ rvref vref_rippled vref 10k
 * tester pins: the strobe period is the normal precharge of 4096 clk
 vrst rst_source 0 pwl(0 0 15u 0 15.001u {level})
 rrst rst_source rst_n 1k
-vtest test_source 0 pwl(0 0 10u {level})
+* test_mode rises within the first microsecond: the controller holds pd high until it sees test mode, and a
+* release of the core's pd in the middle of the supply ramp met time reversals in the co-simulation
+vtest test_source 0 pwl(0 0 1u {level})
 rtest test_source test_mode 1k
 vstart start_source 0 pwl(0 0 18u 0 18.001u {level} 22u {level} 22.001u 0)
 rstart start_source start 1k

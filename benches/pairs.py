@@ -42,17 +42,28 @@ RIPPLES = {f"{pin}_{name}": (f"sin(0 {amplitude} {hertz:g} {RIPPLE_START:g})", "
 CASES["ripple"] = ([(f"{temp}c", temp, None, 0.0, DRAWN_SWITCH) for temp in (20, 90, 100)]
                    + [(label, 100, None, 0.0, DRAWN_SWITCH, waves) for label, waves in RIPPLES.items()])
 
-KINDS = (*CASES, "convert")
+# what drives the core's pd: the controller, which holds it low through test mode, or the bench. The woken
+# case falls at 20 us, the strobe edge that enters the first precharge, as the controller does in normal mode
+CONTROLLER_PD = "vcore_pd pd core_pd 0"
+HELD_PD = "vcore_pd pd_source 0 0\nrcore_pd pd_source core_pd 1k"
+WOKEN_PD = ("xbuf_pd core_pd pd_in vdd 0 sg13g2_buf_2\n"
+            "vcore_pd pd_source 0 pwl(0 0 10u {level} 20u {level} 20.001u 0)\nrcore_pd pd_source pd_in 1k")
+
+KINDS = (*CASES, "convert", "wake")
 
 
 def cases(kind):
-    """A convert run is one case at the corner's own temperature."""
+    """A convert run is one case at the corner's own temperature, and a wake run two."""
     if kind == "convert":
         return [("conv", float(os.environ["SIGNOFF_TEMP"]), None, 0.0, DRAWN_SWITCH)]
+    if kind == "wake":
+        celsius = float(os.environ["SIGNOFF_TEMP"])
+        return [("settled", celsius, None, 0.0, DRAWN_SWITCH, QUIET, HELD_PD),
+                ("woken", celsius, None, 0.0, DRAWN_SWITCH, QUIET, WOKEN_PD)]
     return CASES[kind]
 
 
-def deck(label, celsius, level, step, switch_length, options, ripple=QUIET):
+def deck(label, celsius, level, step, switch_length, options, ripple=QUIET, drive=CONTROLLER_PD):
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     lines = [f"lumen-leak conversion {label}",
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
@@ -67,7 +78,7 @@ def deck(label, celsius, level, step, switch_length, options, ripple=QUIET):
     # the alter erases the kit's mismatch draw of the switch length, so only the weak case has it
     alter = "" if switch_length == DRAWN_SWITCH else f"alter @n.xcore.xpre.xmp.nsg13_hv_pmos[l] = {switch_length}"
     fields = {"LABEL": label, "CELSIUS": f"{celsius:g}", "STEP": f"{step:g}", "SWITCH_ALTER": alter,
-              "VDD_RIPPLE": ripple[0], "VREF_RIPPLE": ripple[1]}
+              "VDD_RIPPLE": ripple[0], "VREF_RIPPLE": ripple[1], "CORE_PD": drive}
     for name, value in fields.items():
         body = body.replace(f"@{name}@", value)
     lines.append(body)
@@ -94,10 +105,10 @@ def run(kind, folder):
         return "".join(pool.map(lambda case: run_case(folder, *case), todo))
 
 
-def run_case(folder, label, celsius, level, step, switch_length, ripple=QUIET):
+def run_case(folder, label, celsius, level, step, switch_length, ripple=QUIET, drive=CONTROLLER_PD):
     for attempt, options in enumerate(RETRY_OPTIONS):
         path = folder / f"case_{label}{'_retry' * bool(attempt)}{attempt or ''}.sp"
-        path.write_text(deck(label, celsius, level, step, switch_length, options, ripple))
+        path.write_text(deck(label, celsius, level, step, switch_length, options, ripple, drive))
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         path.with_suffix(".log").write_text(log)
@@ -106,7 +117,7 @@ def run_case(folder, label, celsius, level, step, switch_length, ripple=QUIET):
             break
         if not found or not RETRIED.search(found[0]) or attempt == len(RETRY_OPTIONS) - 1:
             raise reading.Missing(f"case {label}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {path.with_suffix('.log')}")
-    text = f"retries_{label} = {attempt}\n"
+    text = f"retries_{label} = {attempt}\ncelsius_{label} = {celsius:g}\n"
     text += "\n".join(line for line in log.splitlines() if line.startswith(("t0_", "tb_", "ideal0_", "ideal1_", "raw0_", "raw1_", "vbias_excursion_", "vref_load_ua_", "vref_change_na_", "conv_time_ms_", "iavg_ua_"))) + "\n"
     return text
 

@@ -212,12 +212,21 @@ def convert(found):
     return figures | reference_pin(found, ["conv"])
 
 
+def wake(found):
+    """The first conversion after power-down against a settled one, as a reading shift at the case's temperature:
+    T = A/lnR gives dT = T dlnR/lnR to first order."""
+    settled = log_ratio(need(found, "t0_settled"), need(found, "tb_settled"))
+    woken = log_ratio(need(found, "t0_woken"), need(found, "tb_woken"))
+    kelvin = need(found, "celsius_settled") + ZERO_C
+    return {"lnr_settled": settled, "lnr_woken": woken, "wake_shift_c": kelvin * abs(woken - settled) / settled}
+
+
 def figures(kind, text, waveforms):
     """The figures of one bench from the lines that its runs printed; waveforms(name) gives a written file."""
     found = values(text)
     if kind == "sweep":
         return sweep(found, waveforms)
-    return {"supply": supply, "precharge": precharge, "convert": convert, "ripple": ripple}[kind](found)
+    return {"supply": supply, "precharge": precharge, "convert": convert, "ripple": ripple, "wake": wake}[kind](found)
 
 
 def table(found, figures):

@@ -1,10 +1,10 @@
 lumen-leak other current onto sense, against m1 with its gate at ground
 
 * sense with m1 removed: precharge switch off, both detectors, their bias
-xbias vref 0 vbias vh vl vbn ll_bias
+xbias vref 0 0 vbias vh vl vbn ll_bias
 xpre vdda vdda sense ll_precharge
-xhi vdda 0 sense vh vbn trip_hi ll_trip
-xlo vdda 0 sense vl vbn trip_lo ll_trip
+xhi vdda 0 sense vh vbn 0 trip_hi ll_trip
+xlo vdda 0 sense vl vbn 0 trip_lo ll_trip
 xloadhi load_hi trip_hi vdd 0 sg13g2_buf_1
 xloadlo load_lo trip_lo vdd 0 sg13g2_buf_1
 

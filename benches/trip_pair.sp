@@ -1,8 +1,8 @@
 lumen-leak detector pair on ramps at the slopes of both discharges
 
-xbias vref 0 vbias vh vl vbn ll_bias
-xhi vdda 0 sense vh vbn trip_hi ll_trip
-xlo vdda 0 sense vl vbn trip_lo ll_trip
+xbias vref 0 0 vbias vh vl vbn ll_bias
+xhi vdda 0 sense vh vbn 0 trip_hi ll_trip
+xlo vdda 0 sense vl vbn 0 trip_lo ll_trip
 xload_hi load_hi trip_hi vdda 0 sg13g2_buf_1
 xload_lo load_lo trip_lo vdda 0 sg13g2_buf_1
 

@@ -1,5 +1,9 @@
 * reference strings: vbias for m1's gate alone, and the detector levels and bias on a second string
-.subckt ll_bias VREF VSS VBIAS VH VL VBN
+.subckt ll_bias VREF VSS PD VBIAS VH VL VBN
+
+* power-down switch: both strings hang from its drain, so with pd high they drain to vss and every level
+* goes to 0 v
+xpd STRING_TOP PD VREF VREF sg13_hv_pmos w=120u l=0.6u ng=8 ; under 0.5 mV drop in every corner; l=0.6u halves the off current at ff, 100 c against l=0.4u at the same drop
 
 * vbias string: 48 equal rhigh units of about 21 kohm, 1.0 Mohm (1.2 uA at tt). vbias is 5/48 of vref
 * (125 mV), and equal units keep the ratio flat over temperature and the resistor corners
@@ -50,7 +54,7 @@ xrb44 B44 B43 VSS rhigh w=0.5u l=7u
 xrb45 B45 B44 VSS rhigh w=0.5u l=7u
 xrb46 B46 B45 VSS rhigh w=0.5u l=7u
 xrb47 B47 B46 VSS rhigh w=0.5u l=7u
-xrb48 VREF B47 VSS rhigh w=0.5u l=7u
+xrb48 STRING_TOP B47 VSS rhigh w=0.5u l=7u
 
 * detector string: 48 units of twice the length, 2.0 Mohm (0.6 uA at tt). the levels only have to hold
 * still during a conversion: vl 7/48 (175 mV), vbn 11/48 (275 mV), vh 13/48 (325 mV). vh is kept low for
@@ -103,7 +107,7 @@ xrd44 D44 D43 VSS rhigh w=0.5u l=14u
 xrd45 D45 D44 VSS rhigh w=0.5u l=14u
 xrd46 D46 D45 VSS rhigh w=0.5u l=14u
 xrd47 D47 D46 VSS rhigh w=0.5u l=14u
-xrd48 VREF D47 VSS rhigh w=0.5u l=14u
+xrd48 STRING_TOP D47 VSS rhigh w=0.5u l=14u
 
 * vbias decoupling, 1.9 pF: holds vbias against m1's drain coupling while sense falls
 xcdec VBIAS VSS cap_cmim w=36u l=36u

@@ -1,5 +1,5 @@
 * trip detector: current-starved schmitt trigger on a follower from the level tap, current from vdda
-.subckt ll_trip VDDA VSS IN REF VBN OUT
+.subckt ll_trip VDDA VSS IN REF VBN PD OUT
 
 * bias mirror from vdda
 xbias bias VBN VSS VSS sg13_lv_nmos w=0.6u l=4u ; about 200 nA at tt from the 275 mV tap
@@ -22,6 +22,9 @@ xstarve foot VBN VSS VSS sg13_lv_nmos w=1.2u l=4u ; trip current, twice the bias
 * keeper: resets stage while sense is high, cut with sense near ground
 xkeep_in stage IN keep VSS sg13_hv_nmos w=0.3u l=0.45u
 xkeep keep VBN VSS VSS sg13_lv_nmos w=0.15u l=6u ; small gate, because its charge kicks the shared vbn when the keeper cuts
+
+* power-down: holds stage low, and the output with it, once vbn has gone
+xpd stage PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; thick oxide and small, so its off leakage stays far below the trip current at ff, 100 c
 
 * output buffer from vdda
 xinv_p stage_n stage VDDA VDDA sg13_hv_pmos w=0.3u l=1u ; thick oxide because stage stops at the source node, well below vdda

@@ -296,3 +296,54 @@ conversion and were stopped. The model bench now reads the level that the releas
 from one more detector run with SEL low (v_drop in the parameter sets), and the model starts its
 first discharge there. The detector runs themselves keep SEL high, so their trips are still timed
 from a fall through the start level.
+
+Clock lost beyond the idle gate
+-------------------------------
+
+The first gated controller held clk high with an or gate placed ahead of the test multiplexer. The
+routed design then timed only strobe paths (worst setup 6.8 ns at slow, run flow1 of the power
+work), because OpenSTA with set_clock_groups on clk and strobe dropped clk beyond a gate whose
+enable comes from flip-flops that the gate clocks; a five-cell case reproduced it. Each clock is
+now held high by its own or gate and the two are joined by an and gate, and the clocks are kept
+apart with false paths, with which the same case times clk.
+
+A clock tree on the gated nets
+------------------------------
+
+With the stock tree builder the controller drew 604 uW averaged over a conversion at 27 C, of which
+387 uW went into the buffers that the builder put on every gated net, including the root and the
+synchroniser's three flip-flops (gate-level power run on flow1). The clocks are now removed before
+the placement's repair (flow/unclocked.tcl), which buffers the wide nets like any other net, and no
+tree is built; post_cts.tcl reads the clocks again for the repair of hold.
+
+Upper count bits at the end of the cascade
+------------------------------------------
+
+With every count and timer bit up to bit 6 in the cascade and the upper bits clocked from its last
+gate, the upper bits changed up to seven gates and a placement buffer after the root. The timer's
+enable then missed setup by 3.2 ns at slow, and hold by 4 ns into the upper bits (flow4). The upper
+bits are now clocked through one gate from bit 0's clock, enabled when the six low bits are all
+ones, and the phase ends test single bits (timer bits 8, 12 and 22) or three (the count's top).
+
+Gate-level run from unknown gate latches
+----------------------------------------
+
+The kit's models of sg13g2_lgcp_1 start with an unknown latch, and the controller's root clock is
+held high from reset, so no latch ever opened and the first start made every flip-flop unknown in
+the gate-level run. The power testbench raises start during reset, which lets clk through while the
+flip-flops are held; silicon needs no such step, because a latch that powers up either way gates
+nothing until the root clock first falls.
+
+Discharge end seen only through the window
+------------------------------------------
+
+A controller that ended each discharge on the synchronised window closing stalled in the test-mode
+conversions of the transistor benches, where the tester holds the strobe low from the release to
+the lower trip, so no strobe ever sampled the window. TRIP_LO has its own synchroniser again, and
+the discharge ends on it.
+
+A keyword as an instance name
+-----------------------------
+
+The first clock gate named its kit cell instance ``cell``, a keyword of SystemVerilog that the
+flow's slang front end refused while Icarus accepted it. It is now ``kit_gate``.

@@ -10,9 +10,9 @@ LL_LIBS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 # every file under rtl/ but the real-number model of the core, which synthesis cannot read
 export VERILOG_FILES = $(filter-out %/ll_core_model.sv,$(sort $(wildcard $(LL_RTL)/*.sv)))
 export SYNTH_HDL_FRONTEND = slang
+# area mapping: the controller's paths have slack to spare at 4 ns
+export ABC_AREA = 1
 export VERILOG_DEFINES = -D SYNTHESIS
-# the log2 table is read as a 512 by 9 rom, which synthesis maps to gates
-export SYNTH_MEMORY_MAX_BITS = 4608
 
 export SDC_FILE = $(LL_FLOW)/ll_ctrl.sdc
 export LL_SDC = $(LL_FLOW)/ll_ctrl.sdc
@@ -34,9 +34,10 @@ export FASTROUTE_TCL =
 export ROUTING_LAYER_ADJUSTMENT = 0.3
 
 # clock tree
-# liberty limits every output to a fanout of 8, the tree's leaves and root included
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# none (unclocked.tcl, before the placement's repair and again before the tree builder, which
+# reads the placement's constraints); liberty limits every output to a fanout of 8
+export PRE_RESIZE_TCL = $(LL_FLOW)/unclocked.tcl
+export PRE_CTS_TCL = $(LL_FLOW)/unclocked.tcl
 
 # repair
 # the flow's repair after the tree is replaced by post_cts.tcl, which reads the constraints

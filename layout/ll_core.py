@@ -324,6 +324,7 @@ TRIP = [
     ("xinv_n", "sg13_lv_nmos", "stage_n", "stage", "VSS", 1, 0.13),
     ("xout_p", "sg13_lv_pmos", "OUT", "stage_n", "VDDA", 0.6, 0.13),
     ("xout_n", "sg13_lv_nmos", "OUT", "stage_n", "VSS", 0.3, 0.13),
+    ("xpd", "sg13_hv_nmos", "stage", "PD", "VSS", 0.3, 0.45),
 ]
 TRIP_HEAD_CAP = (5, 5)  # xhead_cap head VSS cap_cmim w l
 # rows, bottom to top: the sense-side row "a" (inside the guard ring, gates down to the sense line), the keeper
@@ -338,16 +339,19 @@ TRIP_ROWS = {"a": [("xkeep_in", 6.0, False), ("xin_p", 9.0, False), ("xhead_foll
 # the tracks of each channel from the bottom: a under the ring, c over it (the keeper's sources and drains),
 # g the gates of k and n, d the sources and drains of n and the gates of p, u the sources and drains of p;
 # nets in one group share a track, their spans being apart
-TRIP_TRACKS = {"a": [["stage", "VSS"], ["keep", "head"]], "c": [["keep"], ["VSS"]],
+TRIP_TRACKS = {"a": [["stage", "VSS"], ["keep", "head"]], "c": [["keep"], ["VSS"], ["PD"]],
                "g": [["VBN"], ["stage_n"], ["stage"]],
                "d": [["VSS"], ["foot", "OUT"], ["bias"], ["stage"], ["stage_n"]],
                "u": [["VDDA"], ["bias", "head"], ["stage_n"], ["OUT"]]}
 TRIP_RISERS = {"VBN": 1.8, "bias": 2.6, "VDDA": 5.0, "keep": 7.4, "stage": 8.1, "head": 12.5, "stage_n": 13.4,
-               "VSS": 14.2, "REF": 14.9, "OUT": 16.3}
+               "VSS": 14.2, "REF": 14.9, "OUT": 16.3, "PD": 10.8}
 # vss risers up to the channel beside the output riser, from the keeper's vss track; with the vss riser they
 # keep the level riser away from stage_n and from the output
 TRIP_SHIELDS = (15.6, 17.0)
 TRIP_WIDTH = 20.0
+# the power-down pull-down in the keeper's row, right of the keeper, and its gate contact's shift off the gate
+# centre towards the drain, which keeps it clear of the source's stub
+TRIP_PD_AT, TRIP_PD_PAD = 9.2, -0.1
 
 
 def trip_plan():
@@ -388,6 +392,13 @@ def trip():
                 ch.pin("g", dev.g, *gate_pad(cell, dev, +1, xc=5.6))
             else:
                 ch.pin("g" if row == "n" else "d", dev.g, *gate_pad(cell, dev, -1))
+    # power-down pull-down: stage up to its gate track, vss and pd down to the channel over the ring
+    dev = Mos(cell, table["xpd"], TRIP_PD_AT, TRIP_Y["k"], "bottom")
+    drain, source = dev.strips
+    ch.pin("g", dev.d, (drain[0] + drain[2]) / 2, drain[3])
+    ch.pin("c", dev.s, (source[0] + source[2]) / 2, source[1])
+    centre = (dev.gate[0] + dev.gate[2]) / 2
+    ch.pin("c", dev.g, *gate_pad(cell, dev, -1, xc=centre + TRIP_PD_PAD))
     # n-wells: the source node's well under the follower and the input, and vdda's over the pmos row
     a = [devs[n].activ for n in ("xin_p", "xhead_follow")]
     m = tap(cell, "ntap1", 10.9, TRIP_Y["a"] + 0.5)
@@ -410,7 +421,8 @@ def trip():
     yi = y + l / 2
     box(cell, "TopMetal1", TRIP_RISERS["head"], yi - 0.82, x + 1.0, yi + 0.82)
     via(cell, TRIP_RISERS["head"], yi, 2, 5)
-    ch.rise.update({"VSS": TRIP_TOP, "head": yi, "REF": TRIP_TOP, "OUT": TRIP_TOP, "VDDA": TRIP_TOP, "VBN": TRIP_TOP})
+    ch.rise.update({"VSS": TRIP_TOP, "head": yi, "REF": TRIP_TOP, "OUT": TRIP_TOP, "VDDA": TRIP_TOP, "VBN": TRIP_TOP,
+                    "PD": TRIP_TOP})
     yc = TRIP_TRACK_Y["c"]["VSS"]
     for x in TRIP_SHIELDS:
         via(cell, x, yc, 1, 2)
@@ -423,14 +435,14 @@ def trip():
     ch.reach = {("c", "VSS"): [xv]}
     ch.draw()
     cell.ports = {"IN": ("Metal2", (devs["xin_p"].gate[0] + devs["xin_p"].gate[2]) / 2, TRIP_TRACK_Y["s"]["IN"])}
-    cell.ports.update({net: ("Metal3", TRIP_RISERS[net], TRIP_TOP) for net in ("REF", "OUT", "VDDA", "VBN", "VSS")})
+    cell.ports.update({net: ("Metal3", TRIP_RISERS[net], TRIP_TOP) for net in ("REF", "OUT", "VDDA", "VBN", "VSS", "PD")})
     cell.ports.update({f"SHIELD{i}": ("Metal3", x, TRIP_TOP) for i, x in enumerate(TRIP_SHIELDS)})
     cell.ports["RING"] = ("Metal1", xv, TRIP_RING)
     return cell
 
 
-# ll_bias (circuit/ll_bias.sp): two strings of 48 equal rhigh units from vss (node 0) to vref (node 48), each in
-# one row with a dummy unit at both ends; the taps are the nodes between units
+# ll_bias (circuit/ll_bias.sp): two strings of 48 equal rhigh units from vss (node 0) to the power-down switch's
+# drain (node 48), each in one row with a dummy unit at both ends; the taps are the nodes between units
 BIAS_STRINGS = {"d": {"w": 0.5, "l": 14, "taps": {7: "VL", 11: "VBN", 13: "VH"}},  # xrd1 to xrd48, the lower row
                 "b": {"w": 0.5, "l": 7, "taps": {5: "VBIAS"}}}  # xrb1 to xrb48
 BIAS_UNITS, BIAS_PITCH = 48, 1.4
@@ -438,10 +450,14 @@ BIAS_UNITS, BIAS_PITCH = 48, 1.4
 # MIM and the x of its exit; xcvh and xcvl stand in the top cell (CORE_CAPS)
 BIAS_CAPS = [("VBIAS", 36, 36, 0.6, 2.35), ("VBN", 30, 30, 38.8, 40.95)]
 # tracks under (u) and over (o) each row, nearest first, to which bias_plan adds each tap on the side of its
-# node (odd nodes are at the upper end); the risers take each net to the lower edge, and vl and vbn leave left
+# node (odd nodes are at the upper end); the risers take each port to the lower edge, and vl and vbn leave left
 # of the upper detector's output, so that they come down to the detectors without crossing a trip output
-BIAS_TRACKS = {"du": ["VSS", "VREF"], "do": [], "bu": ["VSS", "VREF"], "bo": []}
-BIAS_RISERS = {"VSS": -1.5, "VBIAS": 2.35, "VH": 5.15, "VL": 17.8, "VBN": 20.6, "VREF": 70.95}
+BIAS_TRACKS = {"du": ["VSS", "STRING_TOP"], "do": [], "bu": ["VSS", "STRING_TOP"], "bo": []}
+BIAS_RISERS = {"VSS": -1.5, "VBIAS": 2.35, "VH": 5.15, "VL": 17.8, "VBN": 20.6, "STRING_TOP": 70.95, "VREF": 84.0}
+# the power-down switch right of the lower string's end, with its n-well tap beside it; its gate riser is the last
+# gate's centre. The tap is as high as the switch, for the buried layer as in the detector's pmos row.
+BIAS_SWITCH = ("xpd", "sg13_hv_pmos", "STRING_TOP", "PD", "VREF", 120, 0.6, 8)
+BIAS_SWITCH_AT = 72.6
 BIAS_BOTTOM = -4.0
 
 
@@ -494,7 +510,7 @@ def bias():
                 box(cell, "Metal1", min(xs, h[0]) - 0.23, h[1] - 0.13, max(xs, h[0]) + 0.23, h[1] + 0.13)
         ch.pin(key + "u", "VSS", *heads[0, 0])
         ch.pin(key + "u", "VSS", *heads[BIAS_UNITS + 1, 0])
-        ch.pin(key + "u" if node[BIAS_UNITS][1] == 0 else key + "o", "VREF", *heads[node[BIAS_UNITS]])
+        ch.pin(key + "u" if node[BIAS_UNITS][1] == 0 else key + "o", "STRING_TOP", *heads[node[BIAS_UNITS]])
         for k, net in string["taps"].items():
             ch.pin(key + ("o" if node[k][1] else "u"), net, *heads[node[k]])
     # capacitors: top plate out through TopMetal1 to an island of Metal5 over the riser, bottom plates joined on Metal5
@@ -516,14 +532,30 @@ def bias():
     ch.rise["VSS"] = ycap + 21.0
     m = tap(cell, "ptap1", -3.2, -1.7)  # the substrate under the strings
     ch.pin("du", "VSS", (m[0] + m[2]) / 2, (m[1] + m[3]) / 2)
-    for net in BIAS_RISERS:
+    # power-down switch: drains and sources up to their tracks over it, the gates joined below
+    dev = Mos(cell, BIAS_SWITCH, BIAS_SWITCH_AT, 0.0, "bottom")
+    a = dev.activ
+    tracks["s"] = {"STRING_TOP": a[3] + 0.6, "VREF": a[3] + 1.2}
+    for i, strip in enumerate(dev.strips):
+        ch.pin("s", dev.s if i % 2 == 0 else dev.d, (strip[0] + strip[2]) / 2, strip[3])
+    m = tap(cell, "ntap1", a[2] + 0.9, a[1], l=a[3] - a[1])
+    ch.pin("s", "VREF", (m[0] + m[2]) / 2, m[3])
+    right = a[2] + 0.9 + 1.0 + 0.62
+    box(cell, "NWell", a[0] - 0.62, a[1] - 0.62, right, a[3] + 0.62)
+    box(cell, "ThickGateOx", a[0] - 0.62, a[1] - 0.62, right, a[3] + 0.62)
+    y = gate_pad(cell, dev, -1)[1]
+    ch.risers["PD"] = (dev.gates[-1][0] + dev.gates[-1][2]) / 2
+    via(cell, ch.risers["PD"], y, 0, 2)
+    ch.rise["PD"] = y
+    ports = [net for net in ch.risers if net != "STRING_TOP"]
+    for net in ports:
         ch.rise.setdefault(net, BIAS_BOTTOM)
     ch.draw()
-    for net in BIAS_RISERS:  # every riser reaches the lower edge
-        x = BIAS_RISERS[net]
+    for net in ports:  # every port's riser reaches the lower edge
+        x = ch.risers[net]
         ys = [tracks[c][net] for c in tracks if net in tracks[c]] + [ch.rise[net]]
         wire(cell, "Metal3", x, BIAS_BOTTOM, x, max(ys))
-    cell.ports = {net: ("Metal3", BIAS_RISERS[net], BIAS_BOTTOM) for net in BIAS_RISERS}
+    cell.ports = {net: ("Metal3", ch.risers[net], BIAS_BOTTOM) for net in ports}
     return cell
 
 
@@ -540,11 +572,11 @@ TRIP_GAP = 1.0
 RING = (-0.6, -11.6, 2 * TRIP_WIDTH + TRIP_GAP + 0.6)
 SENSE_Y = TRIP_TRACK_Y["s"]["IN"]  # the sense line continues the detectors' input tracks
 LANES = {"VDDA": -3.4, "VBIAS": -2.6, "VSS": -1.8, "VDDA_R": RING[2] + 0.8}  # Metal3 up the sides
-# Metal4 buses over the detectors: the trip outputs run between two vss buses to the right edge, and no level
-# net crosses them
+# Metal4 buses over the detectors: the trip outputs run between two vss buses to the right edge, no level net
+# crosses them, and pd runs over the upper vss bus
 BUSES = {net: TRIP_TOP + 0.7 + 0.6 * i
-         for i, net in enumerate(("VDDA", "VH", "VBIAS", "VSS", "TRIP_HI", "TRIP_LO", "VSS_TOP"))}
-GS_AT, BIAS_AT = (-22.0, -5.9), (-18.8, BUSES["VSS_TOP"] + 0.6 - BIAS_BOTTOM)
+         for i, net in enumerate(("VDDA", "VH", "VBIAS", "VSS", "TRIP_HI", "TRIP_LO", "VSS_TOP", "PD"))}
+GS_AT, BIAS_AT = (-22.0, -5.9), (-18.8, BUSES["PD"] + 0.6 - BIAS_BOTTOM)
 # ll_bias's level capacitors, drawn in the top cell: xcvh over the gate selector (its Metal5 bottom plate, on vss,
 # shields what lies under it), xcvl right of the guard ring, so that neither detector has a plate over it;
 # net, w, l, lower left corner of the MIM
@@ -659,12 +691,13 @@ def core(gs, tr, bi, dr):
     shields = [t[port] for t in (hi, lo) for port in ("VSS", "SHIELD0", "SHIELD1")]
     drops = {"VDDA": [LANES["VDDA"], LANES["VDDA_R"], hi["VDDA"][1], lo["VDDA"][1]], "VH": [hi["REF"][1]],
              "VBIAS": [LANES["VBIAS"]], "VSS": [LANES["VSS"]] + [port[1] for port in shields],
-             "TRIP_HI": [hi["OUT"][1]], "TRIP_LO": [lo["OUT"][1]], "VSS_TOP": [LANES["VSS"]]}
+             "TRIP_HI": [hi["OUT"][1]], "TRIP_LO": [lo["OUT"][1]], "VSS_TOP": [LANES["VSS"]],
+             "PD": [hi["PD"][1], lo["PD"][1]]}
     for net, port in [("VDDA", hi["VDDA"]), ("VDDA", lo["VDDA"]), ("VH", hi["REF"]), ("TRIP_HI", hi["OUT"]),
-                      ("TRIP_LO", lo["OUT"])] + [("VSS", port) for port in shields]:
+                      ("TRIP_LO", lo["OUT"]), ("PD", hi["PD"]), ("PD", lo["PD"])] + [("VSS", port) for port in shields]:
         wire(top, "Metal3", port[1], port[2], port[1], BUSES[net])
     wire(top, "Metal3", LANES["VSS"], BUSES["VSS"], LANES["VSS"], BUSES["VSS_TOP"])
-    for net in ("VH", "VBIAS", "VSS"):
+    for net in ("VH", "VBIAS", "VSS", "PD"):
         wire(top, "Metal3", b[net][1], b[net][2], b[net][1], BUSES[net])
         drops[net].append(b[net][1])
     # vbn straight down onto the upper detector's riser, and across on Metal4 at the foot of both risers
@@ -706,6 +739,7 @@ def core(gs, tr, bi, dr):
     for net in ("TRIP_HI", "TRIP_LO"):
         label(top, "Metal4", net, edge, BUSES[net])
     label(top, "Metal3", "VREF", b["VREF"][1], b["VREF"][2])
+    label(top, "Metal4", "PD", max(drops["PD"]), BUSES["PD"])
     return top
 
 

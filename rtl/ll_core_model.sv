@@ -3,6 +3,7 @@
 module ll_core_model (
     input  logic pchg_n,
     input  logic sel,
+    input  logic pd,
     output logic trip_hi,
     output logic trip_lo
 );
@@ -343,6 +344,14 @@ module ll_core_model (
         upper_ns = upper_s * 1.0e9;
         lower_ns = lower_s * 1.0e9;
         #0 -> released;
+    end
+
+    // power-down: both detectors' stage nodes are pulled low; the levels' settling on wake is not modelled
+    always @(posedge pd) begin
+        disable upper_detector;
+        disable lower_detector;
+        trip_hi = 1'b0;
+        trip_lo = 1'b0;
     end
 
     always @(negedge pchg_n) begin

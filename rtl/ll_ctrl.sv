@@ -21,131 +21,189 @@ module ll_ctrl (
 );
 
     localparam int COUNT_BITS       = 23;
-    localparam int PRECHARGE_CLOCKS = 4096;
-    localparam int RECHARGE_CLOCKS  = 256;
+    localparam int CASCADE_BITS     = 6;
+    localparam int PRECHARGE_BIT    = 12;
+    localparam int RECHARGE_BIT     = 8;
+    localparam int TIMEOUT_BIT      = 22;
     localparam int REPEAT_COUNT     = 1024;
     localparam int REPEAT_OCTAVES   = 6;
     localparam int TAPS             = 56;
     localparam int TAP_BITS         = $clog2(TAPS + 1);
     localparam int FRACTION_BITS    = 9;
-    localparam int CODE_BITS        = 15;
+    localparam int CODE_BITS        = 16;
 
-    // normaliser has shifted by then
-    localparam int ENCODE_CLOCK     = 24;
-
-    // line measurement, once the line has settled from idle
+    // line measurement: six trials, one every eight clk from clk 16 of the first precharge
     localparam int PROBE_CLOCK      = 16;
 
+    // phase encoding: bit 2 is the gate level and drives sel, bits 1 and 0 high mark a discharge
     typedef enum logic [2:0] {
-        IDLE   = 3'd0,
-        PRE0   = 3'd1,
-        DIS0   = 3'd2,
-        PRE1   = 3'd3,
-        DIS1   = 3'd4,
-        ENCODE = 3'd5
+        IDLE   = 3'b000,
+        PRE0   = 3'b001,
+        DIS0   = 3'b011,
+        PRE1   = 3'b101,
+        DIS1   = 3'b111,
+        ENCODE = 3'b010
     } phase_t;
 
-    // the tap count takes two clk: the ones of each group of seven taps, then their sum
-    localparam int GROUP_TAPS       = 7;
-    localparam int GROUPS           = TAPS / GROUP_TAPS;
+    typedef enum logic [1:0] {
+        NORMALISE = 2'd0,
+        CONVERT   = 2'd1,
+        WRITE     = 2'd2,
+        ENCODED   = 2'd3
+    } encode_t;
 
-    function automatic logic [2:0] group_ones(input logic [GROUP_TAPS-1:0] bits);
-        group_ones = '0;
-        for (int i = 0; i < GROUP_TAPS; i++)
-            group_ones = group_ones + 3'(bits[i]);
-    endfunction
-
-    function automatic logic [TAP_BITS-1:0] group_sum(input logic [3*GROUPS-1:0] counts);
-        group_sum = '0;
-        for (int g = 0; g < GROUPS; g++)
-            group_sum = group_sum + TAP_BITS'(counts[3*g +: 3]);
-    endfunction
-
-    phase_t                     phase;
-    phase_t                     phase_next;
-    logic                       controller_clock;
-    logic                       reset_n;
-    logic                       released;
-    logic [1:0]                 hi_sync;
-    logic [1:0]                 lo_sync;
-    logic                       upper;
-    logic                       lower;
-    logic [COUNT_BITS-1:0]      count;
-    logic [COUNT_BITS-1:0]      held;
-    logic [4:0]                 exponent;
-    logic [COUNT_BITS-1:0]      timer;
-    logic [7:0]                 recharge_timer;
-    logic [2:0]                 octaves;
-    logic [6:0]                 discharges;
-    logic                       sel_normal;
-    logic                       probe;
-    logic [TAPS:1]              tap_sample;
-    logic [3*GROUPS-1:0]        group_counts;
-    logic                       count_full;
-    logic                       timer_full;
-    logic signed [CODE_BITS:0]  difference_held;
-    logic [TAP_BITS-1:0]        period_taps;
-    logic [TAP_BITS-1:0]        tap_select;
-    logic [TAPS:0]              taps;
-    logic                       line_in;
-    logic                       line_out;
-    logic [FRACTION_BITS-1:0]   fraction;
-    logic signed [CODE_BITS-1:0] phase_code_now;
-    logic signed [CODE_BITS-1:0] code0;
-    logic signed [CODE_BITS-1:0] code_b;
-    logic signed [CODE_BITS:0]  difference;
-    logic                       discharging;
-    logic                       precharging;
-    logic                       discharge_end;
-    logic                       last_repeat;
-    logic                       phase_end;
-    logic                       timed_out;
-    logic                       precharge_end;
-    logic                       recharge_end;
-    logic                       encode_end;
-    logic                       normalising;
-    logic [5:0]                 dither_step;
-    logic [TAP_BITS+5:0]        dither_product;
-    logic                       idle;
+    phase_t                        phase;
+    phase_t                        phase_next;
+    encode_t                       encode_step;
+    logic                          reset_n;
+    logic                          clock_held;
+    logic                          strobe_held;
+    logic                          awake;
+    logic                          root_clock;
+    logic                          sequence_clock;
+    logic                          sync_clock;
+    logic                          held_clock;
+    logic                          code_clock;
+    logic                          log2_clock;
+    logic                          held_load;
+    logic [CASCADE_BITS:0]         count_clock;
+    logic [CASCADE_BITS:0]         timer_clock;
+    logic                          sequence_enable;
+    logic                          idle;
+    logic                          released;
+    logic [1:0]                    window_sync;
+    logic [1:0]                    lower_sync;
+    logic [COUNT_BITS-1:0]         count;
+    logic [COUNT_BITS-1:0]         timer;
+    logic [COUNT_BITS-1:0]         held;
+    logic [4:0]                    exponent;
+    logic [2:0]                    octaves;
+    logic [6:0]                    discharges;
+    logic [6:0]                    discharges_next;
+    logic                          probe;
+    logic                          line_sample;
+    logic [TAP_BITS-1:0]           period_taps;
+    logic [TAP_BITS-1:0]           tap_select;
+    logic [TAPS:0]                 taps;
+    logic                          line_in;
+    logic                          line_out;
+    logic signed [CODE_BITS-1:0]   code0;
+    logic signed [CODE_BITS-1:0]   phase_code;
+    logic [9:0]                    fraction;
+    logic                          log2_start;
+    logic                          log2_busy;
+    logic                          window;
+    logic                          counting;
+    logic                          count_full;
+    logic                          count_clear;
+    logic                          timer_full;
+    logic                          timer_run;
+    logic                          timer_clear;
+    logic                          discharging;
+    logic                          precharging;
+    logic                          discharge_end;
+    logic                          last_repeat;
+    logic                          phase_end;
+    logic                          timed_out;
+    logic                          precharge_end;
+    logic                          recharge_end;
+    logic                          recharge_half;
+    logic                          encoding;
+    logic                          normalising;
+    logic                          shifting;
+    logic                          measuring;
+    logic                          trial_launch;
+    logic                          trial_sample;
+    logic                          trial_decide;
+    logic [2:0]                    trial_bit;
+    logic [TAP_BITS-1:0]           trial_passed;
+    logic [5:0]                    dither_step;
+    logic [TAP_BITS+5:0]           dither_product;
 
     // reset
     // copied through always_comb, which runs once at time zero after the flip-flops wait,
     // so a reset that is already low when simulation starts still clears them
     always_comb reset_n = rst_n;
 
-    // clock select
-    assign controller_clock = test_mode ? strobe : clk;
+    // clocks
+    // each clock is held high by an or gate while it is not in use, clk between conversions and in
+    // test mode, strobe outside test mode, and the and of the two clocks the controller; nothing
+    // else sees clk toggle between conversions, because a kit clock gate whose clock runs costs
+    // 4 uW by itself. awake changes only in clk's high phase (start within 1 ns of the rising
+    // edge, the rest from flip-flops), so the or cannot cut a pulse
+    assign awake = start | busy | done;
 
-    // trip synchronisers
-    // both cleared while precharging: sense is still below the lower level on the edge that
-    // starts a precharge, and the stale bit would end the next discharge at once
-    always_ff @(posedge controller_clock or negedge reset_n) begin
+`ifdef SYNTHESIS
+    sg13g2_or2_1 clock_hold (.A(clk), .B(!awake || test_mode), .X(clock_held));
+    sg13g2_or2_1 strobe_hold (.A(strobe), .B(!test_mode), .X(strobe_held));
+    sg13g2_and2_1 clock_join (.A(clock_held), .B(strobe_held), .X(root_clock));
+`else
+    assign clock_held  = clk | !awake | test_mode;
+    assign strobe_held = strobe | !test_mode;
+    assign root_clock  = clock_held & strobe_held;
+`endif
+
+    ll_clock_gate sequence_gate (.clock(root_clock), .enable(sequence_enable), .gated(sequence_clock));
+    ll_clock_gate sync_gate (.clock(root_clock), .enable(released || window_sync != 2'b00 || lower_sync != 2'b00),
+                             .gated(sync_clock));
+
+    // held, code and the encoder are clocked through the sequence's clock, so that only four
+    // gates see clk at its full rate during a conversion
+    ll_clock_gate held_gate (.clock(sequence_clock), .enable(held_load || normalising || shifting || (idle && start)),
+                             .gated(held_clock));
+    ll_clock_gate log2_gate (.clock(sequence_clock), .enable(log2_start || log2_busy), .gated(log2_clock));
+    ll_clock_gate code_gate (.clock(sequence_clock), .enable(timed_out || (phase == ENCODE && encode_step == ENCODED)),
+                             .gated(code_clock));
+
+    // synchronisers
+    // the count runs on the window, trip_hi and not trip_lo, in which each trip changes one input
+    // of the and, so it cannot glitch; the discharge ends on trip_lo, which a tester that strobes
+    // only after the lower trip must still see. Both have two stages, so the count equals the
+    // window in clock periods within one count
+    assign window = trip_hi & ~trip_lo;
+
+    always_ff @(posedge sync_clock or negedge reset_n) begin
         if (!reset_n) begin
-            hi_sync <= 2'b00;
-            lo_sync <= 2'b00;
+            window_sync <= 2'b00;
+            lower_sync  <= 2'b00;
         end else if (!released) begin
-            hi_sync <= 2'b00;
-            lo_sync <= 2'b00;
+            window_sync <= 2'b00;
+            lower_sync  <= 2'b00;
         end else begin
-            hi_sync <= {hi_sync[0], trip_hi};
-            lo_sync <= {lo_sync[0], trip_lo};
+            window_sync <= {window_sync[0], window};
+            lower_sync  <= {lower_sync[0], trip_lo};
         end
     end
 
-    assign upper = hi_sync[1];
-    assign lower = lo_sync[1];
-
     // phase conditions
-    assign discharging   = (phase == DIS0) || (phase == DIS1);
-    assign precharging   = (phase == PRE0) || (phase == PRE1);
-    assign discharge_end = discharging && released && lower;
+    assign discharging   = phase[1] & phase[0];
+    assign precharging   = !phase[1] & phase[0];
+    assign counting      = discharging && released && window_sync[1] && !count_full;
+    // the ends of the count and of the timer test a few upper bits only, because the upper bits are
+    // clocked two gates from the root and reach the gates' enables late
+    assign count_full    = &count[COUNT_BITS-1:COUNT_BITS-3];
+    assign timer_full    = timer[TIMEOUT_BIT];
+    assign discharge_end = discharging && released && lower_sync[1];
     assign last_repeat   = test_mode || ((discharges + 7'd1 == 7'd1 << octaves)
                                          && (count >= COUNT_BITS'(REPEAT_COUNT) || octaves == 3'(REPEAT_OCTAVES)));
     assign phase_end     = discharge_end && last_repeat;
-    assign timed_out     = discharging && !test_mode && (count_full || timer_full);
-    assign precharge_end = precharging && (test_mode || timer == COUNT_BITS'(PRECHARGE_CLOCKS - 1));
-    assign recharge_end  = discharging && !released && recharge_timer == 8'(RECHARGE_CLOCKS - 1);
-    assign encode_end    = (phase == ENCODE) && timer == COUNT_BITS'(ENCODE_CLOCK + 2);
+    assign timed_out     = discharging && !test_mode && (count_full || (released && timer_full));
+    assign precharge_end = precharging && (test_mode || (timer[PRECHARGE_BIT] && encode_step == ENCODED));
+    assign recharge_end  = discharging && !released && timer[RECHARGE_BIT];
+    assign recharge_half = discharging && !released && timer[RECHARGE_BIT-1:0] == 8'h80;
+    assign encoding      = !test_mode && (phase == PRE1 || phase == ENCODE) && encode_step != ENCODED;
+    assign normalising   = encoding && encode_step == NORMALISE && !held[COUNT_BITS-1] && exponent != 5'd0;
+    assign shifting      = test_mode && idle && !start;
+    assign log2_start    = encoding && encode_step == NORMALISE && !normalising;
+    assign held_load     = phase_end && (phase == DIS0 || !test_mode);
+
+    // line measurement trials
+    assign measuring     = !test_mode && phase == PRE0 && timer[PRECHARGE_BIT-1:6] == '0 && timer[5:4] != 2'b00;
+    assign trial_launch  = measuring && timer[2:0] == 3'd0;
+    assign trial_sample  = measuring && timer[2:0] == 3'd1;
+    assign trial_decide  = measuring && timer[2:0] == 3'd2;
+    assign trial_bit     = 3'd7 - timer[5:3];
+    assign trial_passed  = line_sample ? tap_select : period_taps;
 
     // phase sequence
     always_comb begin
@@ -159,161 +217,210 @@ module ll_ctrl (
             DIS1:   if (timed_out) phase_next = IDLE;
                     else if (phase_end && test_mode) phase_next = IDLE;
                     else if (phase_end) phase_next = ENCODE;
-            ENCODE: if (encode_end) phase_next = IDLE;
+            ENCODE: if (encode_step == ENCODED) phase_next = IDLE;
             default: phase_next = IDLE;
         endcase
     end
 
-    // sequence, repeats and line measurement
-    always_ff @(posedge controller_clock or negedge reset_n) begin
-        if (!reset_n) begin
-            phase          <= IDLE;
-            idle           <= 1'b1;
-            busy           <= 1'b0;
-            done           <= 1'b0;
-            sel_normal     <= 1'b0;
-            released       <= 1'b0;
-            timer          <= '0;
-            recharge_timer <= '0;
-            octaves        <= '0;
-            discharges     <= '0;
-            probe          <= 1'b0;
-            tap_sample     <= '0;
-            group_counts   <= '0;
-            period_taps    <= '0;
-            tap_select     <= '0;
-        end else begin
-            phase      <= phase_next;
-            idle       <= phase_next == IDLE;
-            busy       <= phase_next != IDLE;
-            done       <= (phase != IDLE) && (phase_next == IDLE);
-            sel_normal <= (phase_next == PRE1) || (phase_next == DIS1);
+    // the sequence is clocked only on the edges where it changes: it sleeps through the
+    // precharge and recharge timers, each discharge and each log2 conversion
+    assign sequence_enable = test_mode
+                             || (idle && (start || done))
+                             || measuring || precharge_end || recharge_half || recharge_end || discharge_end || timed_out
+                             || encoding || (phase == ENCODE && encode_step == ENCODED);
 
-            if ((phase_next != DIS0) && (phase_next != DIS1))
+    // sequence, repeats and line measurement
+    assign discharges_next = (idle || precharge_end || phase_end) ? 7'd0 : discharges + 7'(discharge_end);
+
+    always_ff @(posedge sequence_clock or negedge reset_n) begin
+        if (!reset_n) begin
+            phase       <= IDLE;
+            idle        <= 1'b1;
+            done        <= 1'b0;
+            released    <= 1'b0;
+            octaves     <= '0;
+            discharges  <= '0;
+            encode_step <= ENCODED;
+            probe       <= 1'b0;
+            line_sample <= 1'b0;
+            period_taps <= '0;
+            tap_select  <= '0;
+            exponent    <= '0;
+            code0       <= '0;
+            overflow    <= 1'b0;
+        end else begin
+            phase <= phase_next;
+            idle  <= phase_next == IDLE;
+            done  <= !idle && phase_next == IDLE;
+
+            if (phase_next != DIS0 && phase_next != DIS1)
                 released <= 1'b0;
             else if (precharge_end || recharge_end)
                 released <= 1'b1;
             else if (discharge_end)
                 released <= 1'b0;
 
-            // the phase timer runs from the first release of a discharge phase through its repeats
-            if (phase_next != phase)
-                timer <= '0;
-            else if (!test_mode && phase != IDLE)
-                timer <= timer + 1'b1;
+            discharges <= discharges_next;
+            if (idle || precharge_end)
+                octaves <= '0;
+            else if (discharge_end && !phase_end && discharges + 7'd1 == 7'd1 << octaves)
+                octaves <= octaves + 3'd1;
 
-            if (released || !discharging)
-                recharge_timer <= '0;
-            else
-                recharge_timer <= recharge_timer + 8'd1;
+            // one trial a bit, most significant first: an edge is launched into the line and the
+            // selected tap sampled one clk later; a sample that resolves late moves the result by one tap
+            probe <= trial_launch;
+            if (trial_sample)
+                line_sample <= line_out;
+            if (idle && start)
+                period_taps <= '0;
+            else if (trial_decide)
+                period_taps <= trial_passed;
 
-            if (phase == IDLE || precharge_end) begin
-                octaves    <= '0;
-                discharges <= '0;
-            end else if (phase_end) begin
-                discharges <= '0;
-            end else if (discharge_end) begin
-                discharges <= discharges + 7'd1;
-                if (discharges + 7'd1 == 7'd1 << octaves)
-                    octaves <= octaves + 3'd1;
-            end
-
-            // one tap sample, one clk after an edge is launched into the line; a sample bit
-            // that resolves late moves the count by one tap, which only changes the dither step
-            probe <= !test_mode && phase == PRE0 && timer == COUNT_BITS'(PROBE_CLOCK);
-            if (!test_mode && phase == PRE0 && timer == COUNT_BITS'(PROBE_CLOCK + 1))
-                tap_sample <= taps[TAPS:1];
-            if (!test_mode && phase == PRE0 && timer == COUNT_BITS'(PROBE_CLOCK + 2))
-                for (int g = 0; g < GROUPS; g++)
-                    group_counts[3*g +: 3] <= group_ones(tap_sample[g*GROUP_TAPS+1 +: GROUP_TAPS]);
-            if (!test_mode && phase == PRE0 && timer == COUNT_BITS'(PROBE_CLOCK + 3))
-                period_taps <= group_sum(group_counts);
-
-            if (!released)
+            // the tap changes only while the line is empty, never at a release: the first discharge of
+            // a phase leaves from tap 0, each repeat from the tap set halfway through its recharge
+            if (idle)
+                tap_select <= TAP_BITS'(1 << (TAP_BITS - 1));
+            else if (trial_decide)
+                tap_select <= trial_bit == 3'd0 ? '0 : trial_passed | TAP_BITS'(1 << (trial_bit - 3'd1));
+            else if (phase_end)
+                tap_select <= '0;
+            else if (recharge_half)
                 tap_select <= dither_product[TAP_BITS+5:6];
-        end
-    end
 
-    // counter, raw shift register and codes
-    // {held, count} is the shift register of test mode; held is normalised in place for the log code
-    assign normalising = !test_mode && ((phase == PRE1) || (phase == ENCODE)) && !held[COUNT_BITS-1] && exponent != 5'd0;
+            // encoding of each phase's count, in the precharge after it and in encode
+            if (phase_end && !test_mode)
+                encode_step <= NORMALISE;
+            else if (log2_start)
+                encode_step <= CONVERT;
+            else if (encode_step == CONVERT && !log2_busy)
+                encode_step <= WRITE;
+            else if (encode_step == WRITE || idle)
+                encode_step <= ENCODED;
 
-    always_ff @(posedge controller_clock or negedge reset_n) begin
-        if (!reset_n) begin
-            count    <= '0;
-            held     <= '0;
-            exponent <= '0;
-            code0    <= '0;
-            code_b   <= '0;
-            code     <= '0;
-            overflow <= 1'b0;
-            count_full      <= 1'b0;
-            timer_full      <= 1'b0;
-            difference_held <= '0;
-        end else begin
-            if (phase == IDLE) begin
-                if (start) begin
-                    count <= '0;
-                    held  <= '0;
-                end else if (test_mode) begin
-                    {held, count} <= {held[COUNT_BITS-2:0], count, 1'b0};
-                end
-            end else if (phase_end) begin
+            if (phase_end || (idle && start))
                 exponent <= 5'(COUNT_BITS - 1);
-                if (phase == DIS0) begin
-                    held  <= count;
-                    count <= '0;
-                end else if (!test_mode) begin
-                    held <= count;
-                end
-            end else if (discharging && upper && !lower && !(&count)) begin
-                count <= count + 1'b1;
-            end else if (normalising) begin
-                held     <= held << 1;
+            else if (normalising || shifting)
                 exponent <= exponent - 5'd1;
-            end
 
-            if (!test_mode && timer == COUNT_BITS'(ENCODE_CLOCK)) begin
-                if (phase == PRE1)
-                    code0 <= phase_code_now;
-                if (phase == ENCODE)
-                    code_b <= phase_code_now;
-            end
+            if (encode_step == WRITE)
+                code0 <= phase == PRE1 ? phase_code : code0 - phase_code;
 
-            // the ends of the counter and of the phase timer are registered, so their wide AND
-            // gates leave the phase logic's path; overflow and a time-out follow one clk later
-            count_full <= &count;
-            timer_full <= &timer;
-
-            if (phase == IDLE && start)
+            if (idle && start)
                 overflow <= 1'b0;
-            else if (discharging && (count_full || (!test_mode && timer_full)))
+            else if (discharging && (count_full || (!test_mode && released && timer_full)))
                 overflow <= 1'b1;
-
-            if (phase == ENCODE && timer == COUNT_BITS'(ENCODE_CLOCK + 1))
-                difference_held <= difference;
-
-            // a reading below zero (tB longer than t0) cannot come from a working core, so it
-            // is held at zero
-            if (timed_out)
-                code <= '1;
-            else if (encode_end)
-                code <= difference_held[CODE_BITS] ? '0 : difference_held[13:0];
         end
     end
 
-    // log code of a phase
-    ll_log2_table table_lookup (
-        .mantissa(held[COUNT_BITS-2 -: FRACTION_BITS]),
+    assign busy = !idle;
+
+    // held count
+    // the first phase's count, normalised in place for its code; in test mode the tester shifts
+    // it out on sdo, and after its last bit the second phase's count is copied in and follows
+    always_ff @(posedge held_clock or negedge reset_n) begin
+        if (!reset_n)
+            held <= '0;
+        else if (idle && start)
+            held <= '0;
+        else if (held_load)
+            held <= count;
+        else if (shifting && exponent == 5'd0)
+            held <= count;
+        else
+            held <= held << 1;
+    end
+
+    assign sdo = test_mode & held[COUNT_BITS-1];
+
+    // output code
+    // a reading below zero (tB longer than t0) cannot come from a working core, so it is held at zero
+    always_ff @(posedge code_clock or negedge reset_n) begin
+        if (!reset_n)
+            code <= '0;
+        else if (timed_out)
+            code <= '1;
+        else
+            code <= code0[CODE_BITS-1] ? '0 : code0[13:0];
+    end
+
+    // count
+    // the low bits form a cascade: bit k is clocked through its own gate from bit k-1's clock,
+    // enabled by bit k-1, so it is clocked only on a carry. The upper bits count on a gate from bit
+    // 0's clock, enabled when the low bits are all ones, which keeps them two gates from the root
+    assign count_clear = (idle && start) || (phase_end && phase == DIS0);
+
+    ll_clock_gate count_gate (.clock(root_clock), .enable(counting || count_clear), .gated(count_clock[0]));
+
+    for (genvar k = 1; k < CASCADE_BITS; k++) begin : count_carry
+        ll_clock_gate gate (.clock(count_clock[k-1]), .enable(count[k-1] || count_clear), .gated(count_clock[k]));
+    end
+
+    ll_clock_gate count_upper_gate (.clock(count_clock[0]), .enable((&count[CASCADE_BITS-1:0]) || count_clear),
+                                    .gated(count_clock[CASCADE_BITS]));
+
+    for (genvar k = 0; k < CASCADE_BITS; k++) begin : count_bit
+        always_ff @(posedge count_clock[k] or negedge reset_n)
+            if (!reset_n)
+                count[k] <= 1'b0;
+            else
+                count[k] <= !count_clear && !count[k];
+    end
+
+    always_ff @(posedge count_clock[CASCADE_BITS] or negedge reset_n)
+        if (!reset_n)
+            count[COUNT_BITS-1:CASCADE_BITS] <= '0;
+        else if (count_clear)
+            count[COUNT_BITS-1:CASCADE_BITS] <= '0;
+        else
+            count[COUNT_BITS-1:CASCADE_BITS] <= count[COUNT_BITS-1:CASCADE_BITS] + 1'b1;
+
+    // timer
+    // the same structure; it runs through precharges, recharges and each discharge until the
+    // window opens, and restarts at each phase and each discharge's end
+    assign timer_run   = !test_mode && !idle && !counting && !timer_full;
+    assign timer_clear = (phase_next != phase) || discharge_end;
+
+    ll_clock_gate timer_gate (.clock(root_clock), .enable(timer_run || timer_clear), .gated(timer_clock[0]));
+
+    for (genvar k = 1; k < CASCADE_BITS; k++) begin : timer_carry
+        ll_clock_gate gate (.clock(timer_clock[k-1]), .enable(timer[k-1] || timer_clear), .gated(timer_clock[k]));
+    end
+
+    ll_clock_gate timer_upper_gate (.clock(timer_clock[0]), .enable((&timer[CASCADE_BITS-1:0]) || timer_clear),
+                                    .gated(timer_clock[CASCADE_BITS]));
+
+    for (genvar k = 0; k < CASCADE_BITS; k++) begin : timer_bit
+        always_ff @(posedge timer_clock[k] or negedge reset_n)
+            if (!reset_n)
+                timer[k] <= 1'b0;
+            else
+                timer[k] <= !timer_clear && !timer[k];
+    end
+
+    always_ff @(posedge timer_clock[CASCADE_BITS] or negedge reset_n)
+        if (!reset_n)
+            timer[COUNT_BITS-1:CASCADE_BITS] <= '0;
+        else if (timer_clear)
+            timer[COUNT_BITS-1:CASCADE_BITS] <= '0;
+        else
+            timer[COUNT_BITS-1:CASCADE_BITS] <= timer[COUNT_BITS-1:CASCADE_BITS] + 1'b1;
+
+    // log code of a phase: 512 (e - r) + f, with 2^r discharges
+    ll_log2 log2 (
+        .clk(log2_clock),
+        .rst_n(reset_n),
+        .start(log2_start),
+        .value(held[COUNT_BITS-1 -: 16]),
+        .busy(log2_busy),
         .fraction(fraction)
     );
 
-    assign phase_code_now = {6'(exponent) - 6'(octaves), fraction};
-    assign difference     = (CODE_BITS + 1)'(code0) - (CODE_BITS + 1)'(code_b);
+    assign phase_code = CODE_BITS'(signed'({1'b0, exponent} - {3'b000, octaves})) * 512 + CODE_BITS'(fraction);
 
     // release dither
     // the k-th discharge of a phase leaves from tap bitreverse(k) P / 64, so every power-of-two
-    // run of repeats is spread evenly over one clk period; the tap changes only while precharging
+    // run of repeats is spread evenly over one clk period; the product is taken 128 clk after
+    // discharges last changed, and is timed as a two-cycle path
     assign dither_step    = {discharges[0], discharges[1], discharges[2], discharges[3], discharges[4], discharges[5]};
     assign dither_product = dither_step * period_taps;
 
@@ -333,7 +440,7 @@ module ll_ctrl (
     // core gate level
     // not registered in test mode, so a change made during pre1 reaches the core at once and
     // vbias has the whole precharge to settle
-    assign sel = test_mode ? test_sel : sel_normal;
+    assign sel = test_mode ? test_sel : phase[2];
 
     // core power-down
     // the core stays on through test mode, which the tester sets before it steps
@@ -343,10 +450,5 @@ module ll_ctrl (
     // gated with pchg_n: a precharge pulls trip_lo low before trip_hi, which would
     // otherwise give a second pulse
     assign trip_raw = trip_hi & ~trip_lo & pchg_n;
-
-    // raw counts
-    // after the second discharge sdo shows bit 22 of count0; each strobe in idle then shifts by
-    // one, so the tester reads count0 then countB, most significant bit first, 46 bits in all
-    assign sdo = test_mode & held[COUNT_BITS-1];
 
 endmodule

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import couplings  # noqa: E402
 
-CORE = """.subckt ll_core VDDA VSS VREF PCHG_N SEL TRIP_HI TRIP_LO
+CORE = """.subckt ll_core VDDA VSS VREF PCHG_N SEL PD TRIP_HI TRIP_LO
 C1 TRIP_HI vl 1.5e-15
 C2 vl TRIP_HI 0.25f
 C3 TRIP_LO VREF 3e-17

@@ -104,3 +104,30 @@ def test_missing_report_fails(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "5_route_drc.rpt" in captured.err
     assert "=" not in captured.out
+
+
+POWER_LOG = """Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             1.36e-05   0.00e+00   8.88e-10   1.36e-05  64.5%
+Clock                  7.47e-06   0.00e+00   5.03e-10   7.47e-06  35.5%
+----------------------------------------------------------------
+Total                  2.11e-05   0.00e+00   1.39e-09   2.11e-05 100.0%
+                         100.0%       0.0%       0.0%
+"""
+
+
+def test_power_report_with_a_known_answer():
+    assert flow.total_power(POWER_LOG) == pytest.approx(2.11e-05)
+
+
+@pytest.mark.parametrize("log", ["", POWER_LOG.replace("2.11e-05 100.0%", "nan? 100.0%"), POWER_LOG + POWER_LOG])
+def test_missing_or_garbled_power_fails(log):
+    with pytest.raises(flow.Failed):
+        flow.total_power(log)
+
+
+def test_cell_area_from_the_statistics():
+    assert flow.cell_area("   Chip area for module '\\ll_ctrl': 22506.724800\n") == pytest.approx(22506.7248)
+    with pytest.raises(flow.Failed):
+        flow.cell_area("   Chip area for module '\\other': 1.0\n")

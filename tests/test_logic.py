@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import pathlib
 import sys
@@ -9,10 +8,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import logic  # noqa: E402
 import reading  # noqa: E402
-
-spec = importlib.util.spec_from_file_location("ll_log2_table", ROOT / "rtl" / "ll_log2_table.py")
-table = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(table)
 
 GAIN = 1200.0
 TB_NS = 200.0
@@ -35,17 +30,6 @@ def ideal_point(celsius, code_shift=0.0):
 def sweep(shifts=None):
     shifts = shifts or {}
     return [ideal_point(celsius, shifts.get(celsius, 0.0)) for celsius in range(0, 101)]
-
-
-def test_table_entries():
-    assert table.fraction(0) == 0
-    assert table.fraction(256) == 300
-    assert table.fraction(511) == 511
-    assert all(table.fraction(m) <= table.fraction(m + 1) for m in range(511))
-
-
-def test_committed_table_is_generated():
-    assert (ROOT / "rtl" / "ll_log2_table.sv").read_text() == table.text()
 
 
 def test_ideal_code_reads_within_quantisation():

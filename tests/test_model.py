@@ -54,7 +54,7 @@ def test_shot_noise_over_one_window_is_q_i_t():
     assert variance / (model.CHARGE * amperes * seconds) == pytest.approx(1, rel=0.02)
 
 
-DRAWN = """.subckt ll_core VDDA VSS VREF PCHG_N SEL TRIP_HI TRIP_LO
+DRAWN = """.subckt ll_core VDDA VSS VREF PCHG_N SEL PD TRIP_HI TRIP_LO
 X7 sense gate VSS VSS sg13_lv_nmos ad=0.4p w=2.25u l=0.25u
 X8 VSS gate sense VSS sg13_lv_nmos ad=0.4p w=2.25u l=0.25u
 X9 xhi_head sense xhi_stage xhi_head sg13_hv_pmos w=2u l=0.4u
@@ -145,7 +145,7 @@ module noise_tb;
     logic pchg_n = 1'b0, sel = 1'b1;
     wire trip_hi, trip_lo;
     real upper_at, sum, squares, window;
-    ll_core_model core (.pchg_n(pchg_n), .sel(sel), .trip_hi(trip_hi), .trip_lo(trip_lo));
+    ll_core_model core (.pchg_n(pchg_n), .sel(sel), .pd(1'b0), .trip_hi(trip_hi), .trip_lo(trip_lo));
     initial begin
         core.load("PARAMS");
         core.celsius = 100.0;

@@ -27,7 +27,7 @@ def test_core_from_the_netlist_when_drawn(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     monkeypatch.setenv("SIGNOFF_HEADER", "/dev/null")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    netlist.write_text(".subckt ll_trip VDDA VSS IN REF VBN OUT\n.ends\n")
+    netlist.write_text(".subckt ll_trip VDDA VSS IN REF VBN PD OUT\n.ends\n")
     assert "circuit/ll_core.sp" in pairs.deck("0c", 0, None, 0.0, pairs.DRAWN_SWITCH, "")
-    netlist.write_text(".SUBCKT ll_core VDDA VSS VREF PCHG_N SEL TRIP_HI TRIP_LO\n.ends\n")
+    netlist.write_text(".SUBCKT ll_core VDDA VSS VREF PCHG_N SEL PD TRIP_HI TRIP_LO\n.ends\n")
     assert "circuit/ll_core.sp" not in pairs.deck("0c", 0, None, 0.0, pairs.DRAWN_SWITCH, "")

@@ -275,3 +275,30 @@ def test_ripple_shift_against_the_clean_reading():
     assert figures["vref_ripple_shift_abs_max_c"] == pytest.approx(0.2, abs=1e-6)
     with pytest.raises(reading.Missing):
         reading.figures("ripple", "\n".join(lines[:6]), None)
+
+
+def wake_log(settled=(2e-5, 1e-6), woken=(2e-5, 1e-6), celsius=100):
+    return (f"celsius_settled = {celsius}\ncelsius_woken = {celsius}\nt0_settled = {settled[0]}\ntb_settled = {settled[1]}\n"
+            f"t0_woken = {woken[0]}\ntb_woken = {woken[1]}")
+
+
+def test_wake_shift_at_the_case_temperature():
+    figures = reading.figures("wake", wake_log(woken=(2e-5 * 1.001, 1e-6)), None)
+    settled = math.log(20)
+    assert figures["lnr_settled"] == pytest.approx(settled)
+    assert figures["lnr_woken"] == pytest.approx(settled + math.log(1.001))
+    assert figures["wake_shift_c"] == pytest.approx(373.15 * math.log(1.001) / settled)
+
+
+def test_wake_shift_is_the_same_either_way():
+    later = reading.figures("wake", wake_log(woken=(2e-5, 1e-6 * 1.001), celsius=0), None)
+    sooner = reading.figures("wake", wake_log(woken=(2e-5, 1e-6 / 1.001), celsius=0), None)
+    assert later["wake_shift_c"] == pytest.approx(sooner["wake_shift_c"])
+    assert later["wake_shift_c"] == pytest.approx(273.15 * math.log(1.001) / math.log(20))
+    assert reading.figures("wake", wake_log(), None)["wake_shift_c"] == 0.0
+
+
+def test_wake_needs_both_cases_and_the_temperature():
+    for missing in ("t0_woken", "tb_settled", "celsius_settled"):
+        with pytest.raises(reading.Missing):
+            reading.figures("wake", wake_log().replace(missing, "other"), None)
