@@ -14,7 +14,8 @@ and C a fixed function of A (see Trim).
 
 The macro reads 0 to 100 C within 2 C after the trim, on a supply of 1.08 to 1.32 V. A test mode
 lets a production tester step the controller, select M1's gate level, see the timed pulse and
-read the raw counts.
+read the raw counts. Between conversions the analog core is powered down and the controller's
+clock is held, so an idle sensor draws leakage only.
 
 Block diagram
 -------------
@@ -32,9 +33,10 @@ Block diagram
                                                  ┌─────────┴───────────┐
         clk, rst_n, start, test_mode, strobe, ──►│ ll_ctrl             │──► busy, done, code[13:0],
         test_sel                                 │ synchronisers,      │    overflow, trip_raw, sdo
-                                                 │ 23-bit counter,     │
-                                                 │ log2 table, release │
-                                                 │ delay line          │
+                                                 │ gated 23-bit count, │
+                                                 │ log2 encoder,       │
+                                                 │ release delay line, │
+                                                 │ PD to the core      │
                                                  └─────────────────────┘
 
 The analog core ll_core contains six leaf blocks. ll_bias holds two strings of 48 equal rhigh
@@ -50,6 +52,13 @@ a current-starved Schmitt trigger whose thick-oxide input PMOS takes its source 
 on its level tap, with a head current of four times its bias so that the trip sits within about
 20 mV of the tap. The controller ll_ctrl is synthesised from SystemVerilog with the kit's
 standard cells.
+
+The core's input PD powers it down. A thick-oxide PMOS (w = 120 um, l = 0.6 um, 8 fingers) from
+VREF feeds the top of both strings; with PD high the strings drain to VSS, VBIAS, VH, VL and VBN
+fall to 0 V, and with VBN at 0 V the detectors' bias mirrors, head currents and starved pull-downs
+carry leakage only. A thick-oxide NMOS in each detector then holds its stage node low, so both trip
+outputs are low, as after a precharge. The switch drops 0.32 mV at tt, 27 C and at most 0.48 mV
+(ff, 100 C), the same share of every level, so the ratios of the taps do not move (schematic).
 
 Pins
 ----
@@ -75,7 +84,8 @@ Pins
      - asynchronous reset, active low
    * - start
      - in
-     - starts a conversion (sampled on the controller clock in IDLE)
+     - starts a conversion (sampled on the controller clock in IDLE); launched from a rising clk
+       edge and settled within 1 ns, low while rst_n is low and until a clk edge after its rise
    * - test_mode
      - in
      - static; when high the controller is clocked by strobe
@@ -124,16 +134,17 @@ from VH to VL in clock periods within one count.
    * - PRE0
      - 0
      - 0
-     - 4096 clk (16.4 us); the release delay line is measured at clk 16 to 19
+     - 4097 clk (16.4 us); the core wakes at its start, and the release delay line is measured at
+       clk 16 to 58
    * - DIS0
      - 1
      - 0
-     - 1 to 64 discharges, each after a precharge of 256 clk; each release drops SENSE to about a
+     - 1 to 64 discharges, each after a precharge of 257 clk; each release drops SENSE to about a
        third of VDDA
    * - PRE1
      - 0
      - 1
-     - 4096 clk, so that VBIAS settles from the gate switch; the DIS0 count is encoded meanwhile
+     - 4097 clk, so that VBIAS settles from the gate switch; the DIS0 count is encoded meanwhile
    * - DIS1
      - 1
      - 1
@@ -141,11 +152,11 @@ from VH to VL in clock periods within one count.
    * - ENCODE
      - 0
      - 0
-     - 27 clk; the DIS1 count is encoded and code is written
+     - at most 181 clk; the DIS1 count is encoded and code is written
    * - IDLE
      - 0
      - 0
-     - SENSE is held at VDDA, so neither detector draws switching current
+     - the core is powered down (PD high) and SENSE is held at VDDA; the controller's clock is held
 
 Repeats. A discharge phase starts with one discharge. While the accumulated count is below 1024
 and fewer than 64 discharges were made, further discharges follow so that their number doubles
@@ -156,21 +167,27 @@ their number.
 Release dither. Releases that all fell on a clk edge would count the same at 100 C, ff, where tB
 is about 39 clk periods, and the repeats would add no resolution. Each release therefore leaves
 through a tap of a line of 56 sg13g2_dlygate4sd1_1 cells. In PRE0 an edge is launched into the
-line and its taps are sampled one clk later, which gives P, the number of taps in one clock period
-(28 at tt, 17 at ss, 44 at ff from the kit's Liberty delays). The k-th discharge of a phase
-leaves from tap floor(bitreverse6(k) P/64), so every power-of-two run of repeats is spread evenly
-over one clock period. Only the release edge is delayed; a precharge starts on the clk edge.
+line and the tap selected by the line's own multiplexer is sampled by one flip-flop one clk
+later. Six such trials, eight clk apart so that the line is empty before each, find by successive
+approximation P, the number of taps in one clock period (28 at tt, 17 at ss, 44 at ff from the
+kit's Liberty delays). The k-th discharge of a phase leaves from tap floor(bitreverse6(k) P/64),
+so every power-of-two run of repeats is spread evenly over one clock period; the tap of a repeat
+is set halfway through its precharge. Only the release edge is delayed; a precharge starts on
+the clk edge.
 
 Encoding. At the end of a phase the count N is encoded as 512 e + f - 512 r, where e is the
-position of N's leading one, f is read from a 512-entry table of round(512 log2(1 + m/512)) at the
-9 bits m below the leading one, and 2^r is the number of discharges. code is the first phase's
-value less the second's. The encoding error is at most 1.9 LSB (1/270 octave): the bits below the
-ninth are truncated (up to 1.44 LSB) and the table is rounded (0.5 LSB). A negative difference,
-which no working core gives, is written as 0.
+position of N's leading one, 2^r is the number of discharges and f = round(512 log2(x)) for the
+16 bits x of N from its leading one, read as a number in [1, 2). f is found by repeated squaring
+(ll_log2): x is squared by a shift-and-add over 13 clk, and each square at or above 2 gives a
+fractional bit of one and is halved. Eleven bits are formed and the result rounded to nine, in
+155 clk. The code of a phase is within 0.72 LSB (1/512 octave) of 512 log2 of its count for every
+count over all octaves (encoder bench, C12). code is the first phase's value less the second's. A
+negative difference, which no working core gives, is written as 0.
 
-Overflow. A discharge phase whose count reaches 2^23 - 1, or whose phase timer reaches 2^23 clk
-(33.5 ms) from its first release, sets overflow and ends the conversion. code is then 3FFF, done
-is pulsed and busy falls. A TRIP_LO that never rises therefore ends the conversion. start during
+Overflow. A discharge phase whose count reaches 7 x 2^20 (29.4 ms), or a discharge whose time
+outside the window, precharge included, reaches 2^22 clk (16.8 ms), sets overflow and ends the
+conversion. code is then 3FFF, done is pulsed and busy falls. A TRIP_LO that never rises or a
+TRIP_HI that never rises therefore ends the conversion. start during
 a conversion is ignored, and a strobe has no effect while test_mode is low.
 
 Timing of a normal conversion (one discharge in each phase)::
@@ -184,6 +201,57 @@ Timing of a normal conversion (one discharge in each phase)::
    TRIP_LO ___________________________________|‾|________________________|‾|______________
    done    _____________________________________________________________________|‾|_____
             <- PRE0 4096 clk -> <- DIS0 ->  <- PRE1 4096 clk -> <DIS1> <-ENCODE->
+
+Power-down and clocking
+-----------------------
+
+The controller drives PD high after reset and from the clock edge that ends a conversion, and low
+from the edge that takes start, so the core is on from the first precharge to the end of the
+conversion. In test mode PD stays low from the moment test_mode is high, and the tester must give
+the core the same 16.4 us to settle before the first release. VH, VL and VBN settle within a few
+tenths of a microsecond, far inside the first precharge, and VBIAS is first used after the second
+precharge. The first conversion after power-down reads like a settled one to within 2e-5 C at ss,
+0 C and 0.0013 C at ff, 100 C (wake bench, C12, extracted). In power-down the core draws 3.2 nA
+from VDDA and VREF together at tt, 27 C and 260 nA at ff, 100 C (idle bench, C12, extracted),
+almost all of it M1's own leakage from SENSE, which the precharge switch holds at VDDA.
+
+The controller's clock is held between conversions. clk passes an or gate that holds it high
+unless start, busy or done is high, and strobe one that holds it high outside test mode; an and
+gate joins the two. Nothing after clk's or gate toggles between conversions, because a kit clock
+gate whose clock runs costs 4 uW by itself. Behind the join, kit clock gates (sg13g2_lgcp_1) make
+the domains of a conversion:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50
+
+   * - Domain
+     - Clocked
+   * - synchronisers
+     - from each release to the end of its discharge (two stages each for the window, TRIP_HI and
+       not TRIP_LO, and for TRIP_LO)
+   * - count
+     - while the synchronised window is open; bits 1 to 5 each through their own gate on a carry,
+       bits 6 to 22 on the carry out of the low six
+   * - timer
+     - through precharges, recharges and each discharge until its window opens, built as the count
+   * - sequence
+     - only on the edges where the phase logic changes (start, a timer end, a discharge end, the
+       line measurement, encoding), with the held count, the code and the encoder behind it
+
+The routed controller draws 0.29 uW between conversions and 248 uW averaged over one conversion
+at tt, 27 C (471 us), which is 117 nJ (flow bench, C12, typical Liberty, activity from a gate-level
+run of the routed netlist with its typical delays). The core draws 3.24 uA over the same
+conversion (convert bench, C12, extracted), 1.82 nJ at 1.2 V with its wake-up included, so one
+conversion costs about 119 nJ in all; benches share no results, so the sum is taken here from the
+two runs. The conversion power misses its 100 uW row. A flip-flop whose clock runs at 250 MHz costs
+14 uW in the kit's typical Liberty and a kit clock gate 4 to 12 uW, and the synchronisers, the low
+bits of the count or the timer and the gates that see every clk edge during a discharge take most
+of it (see the open items).
+
+Sensors that share VREF must be powered up and down together, or share it through less than
+100 Ohm: each draws 1.6 uA from VREF while on, and through the 10 kOhm line of the benches a
+neighbour that wakes during a conversion would step VREF by some 16 mV (not simulated).
 
 Test mode
 ---------
@@ -261,8 +329,8 @@ Requirements on VREF and VDD
 ----------------------------
 
 VREF must be 1.2 V and held at every supply voltage. It may be shared by the sensors of a tile
-through a line of up to 10 kOhm, with no capacitor needed outside the macro: every bench drives it
-through 10 kOhm. Its DC load is 1.61 uA at tt, 27 C (convert, C9), and 1.19 uA (ss, 0 C) to
+through a line of up to 10 kOhm, with no capacitor needed outside the macro, if they are powered
+up and down together (see Power-down and clocking): every bench drives it through 10 kOhm. Its DC load is 1.61 uA at tt, 27 C (convert, C9), and 1.19 uA (ss, 0 C) to
 2.52 uA (ff, 100 C) over the corners and temperatures (convert and sweep, C9). Its pin current
 changes by up to 2.6 nA within a conversion at tt, 27 C (convert, C9) and by up to 5.4 nA at ff
 (sweep, C9), within the 20 nA that keeps the change at VBIAS within 20 uV through 10 kOhm. At ff,
@@ -585,3 +653,5 @@ The list ``signoff/pending`` holds every figure not met. For the user of the mac
 - tB at ff, 100 C is 154 ns, below the plan's 0.2 us, so that the slowest mismatch sample at ss,
   0 C still converts within 24 ms.
 - The one-point trim at 50 C (error_one_point, a stretch row) misses its 3 C at ff (3.53 C).
+- The controller draws 248 uW averaged over a conversion against a 100 uW budget, and has
+  22,104 um2 of cells against a 13,000 um2 target. Between conversions it draws 0.29 uW.

@@ -473,3 +473,87 @@ their figures are quoted as found.
      - minor
      - Comments corrected.
      - None needed.
+
+Review of the power-down and the gated controller
+-------------------------------------------------
+
+A fresh reviewer had the specification, the plan and a description of the change (the core's
+power-down switch and pull-downs, the held clocks and the kit clock gates, the cascaded count and
+timer, the event-clocked sequence, one synchroniser on the window, the successive-approximation
+line measurement and the squaring encoder) before it was built. Figures marked as estimates are
+the reviewer's arithmetic; the others come from small ngspice and OpenSTA runs of the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Sensors that share VREF through a common 10 kOhm line step it by 1.8 uA x 10 kOhm = 18 mV
+       when a neighbour wakes or sleeps, which moves VBIAS by 1.9 mV, about 5 C at 75 C
+       (estimate).
+     - serious
+     - Sensors on one VREF line are powered up and down together (one request for all of them,
+       no start until all are awake), or the common impedance stays below 100 Ohm. The rule is
+       in the datasheet.
+     - Datasheet only; no bench with two cores on one VREF line was run.
+   * - W2
+     - With the idle gate after the test multiplexer, the multiplexer still toggles at 250 MHz
+       between conversions, about 6.5 uW against 1 uW (estimate from the typical Liberty).
+     - serious
+     - clk and strobe are each held high by their own or gate ahead of the and gate that joins
+       them, so nothing after clk's own or gate toggles between conversions.
+     - flow bench (idle_power_uw, controller_idle_power row).
+   * - W3
+     - A cascaded counter whose bits are clocked only on carries can be neither cleared nor
+       shifted by a synchronous clear, so a second phase would count on from the first.
+     - serious
+     - The clear opens every gate of the cascade for one clock. The raw counts shift out of the
+       held register, which takes the second count when the first has been shifted out.
+     - logic bench (every sweep and test-mode conversion, raw_counts row).
+   * - W4
+     - If awake falls on the edge that raises done, done stays high with no clock.
+     - minor
+     - done is part of awake and of the sequence's enable, so one more edge clears it.
+     - logic bench (done_pulse checks of width one clock on every conversion).
+   * - W5
+     - With only two synchroniser stages and no opening event a repeat could end at once; a
+       stalled window could leave the sequence without a clock.
+     - minor
+     - TRIP_LO has its own synchroniser and ends the discharge; a full count is a time-out
+       event of the sequence's enable.
+     - logic bench (trip_lo_stuck, trip_hi_stuck).
+   * - W6
+     - A start that changes while clk is low could cut a clock pulse at the idle gate.
+     - minor
+     - start must come from a rising clk edge within 1 ns (the input delay of the constraints);
+       the datasheet states it. The or gate's enable is not timed as a clock-gating check.
+     - Constraints and datasheet; not checked by a tool.
+   * - W7
+     - A trial launched while an earlier edge is still in the line reads the old edge, and the
+       measurement converges near three periods.
+     - minor
+     - Trials are eight clk apart, and the probe pulse is one clk long, so the line is empty for
+       seven clk (13.4 ns long at slow) before each launch. Trials and releases use rising edges.
+     - logic bench (taps a period at every corner within 1 and 56).
+   * - W8
+     - The conversion's power estimate leaves no margin to 100 uW.
+     - minor
+     - The encoder and the held and code registers are clocked through the sequence's gate.
+     - flow bench (conversion_power_uw); the row is open.
+   * - W9
+     - About 13,900 um2 of cells is expected against 13,000 um2 (estimate).
+     - minor
+     - Area mapping in synthesis; the row stays open with its figure.
+     - flow bench (cell_area_um2, controller_area row).
+   * - W10
+     - The transistor benches run the controller in test mode, where pd stays low, so no
+       transistor bench sees pd fall from the controller.
+     - minor
+     - The wake bench drives the core's PD from a kit buffer with the controller's timing, and
+       the logic bench checks that pd falls a whole precharge before the first release.
+     - wake bench (wake_shift row), logic bench (power_down checks).

@@ -300,12 +300,17 @@ from a fall through the start level.
 Clock lost beyond the idle gate
 -------------------------------
 
+The runs named flow1 to flow13 in the notes below are runs of ``python3 benches/flow.py`` on the
+working tree while the power-down and the gated controller were built, after commit f736c5e; their
+folders were not kept.
+
 The first gated controller held clk high with an or gate placed ahead of the test multiplexer. The
 routed design then timed only strobe paths (worst setup 6.8 ns at slow, run flow1 of the power
-work), because OpenSTA with set_clock_groups on clk and strobe dropped clk beyond a gate whose
-enable comes from flip-flops that the gate clocks; a five-cell case reproduced it. Each clock is
-now held high by its own or gate and the two are joined by an and gate, and the clocks are kept
-apart with false paths, with which the same case times clk.
+work), because OpenSTA dropped clk beyond a gate whose enable comes from flip-flops that the gate
+clocks, ahead of a second clock's multiplexer; a five-cell case reproduced it. Each clock is now
+held high by its own or gate and the two are joined by an and gate. With the clocks still defined
+at their ports and kept apart by false paths, a later routing again timed strobe alone (flow8), so
+both clocks are now defined at the join gate's output, where nothing can lose them.
 
 A clock tree on the gated nets
 ------------------------------
@@ -314,7 +319,11 @@ With the stock tree builder the controller drew 604 uW averaged over a conversio
 387 uW went into the buffers that the builder put on every gated net, including the root and the
 synchroniser's three flip-flops (gate-level power run on flow1). The clocks are now removed before
 the placement's repair (flow/unclocked.tcl), which buffers the wide nets like any other net, and no
-tree is built; post_cts.tcl reads the clocks again for the repair of hold.
+tree is built; post_cts.tcl reads the clocks again for the repair of hold. With the held count, the
+code and the encoder gated behind the sequence's gate, their placement-buffered clocks came late
+enough that the repair of hold put chains of buffers into the encoder's adder, and setup missed by
+0.15 to 0.68 ns at slow (flow9 to flow12). Each of them has its own gate from the root again, which
+closed setup (flow13).
 
 Upper count bits at the end of the cascade
 ------------------------------------------

@@ -26,6 +26,9 @@ export TYP_LIB_FILES = $(LL_LIBS)/sg13g2_stdcell_typ_1p20V_25C.lib
 export LIB_FILES = $(SLOW_LIB_FILES)
 
 # floorplan and placement
+# no input buffers: a buffer on clk would toggle at 250 MHz between conversions, and the placement's
+# repair buffers the wide input nets after their first gate
+export DONT_BUFFER_PORTS = 1
 export CORE_UTILIZATION = 50
 export PLACE_DENSITY = 0.70
 export MAKE_TRACKS = $(LL_FLOW)/tracks.tcl
@@ -44,6 +47,8 @@ export PRE_CTS_TCL = $(LL_FLOW)/unclocked.tcl
 # again with the tree built, so that the repair times propagated clocks
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(LL_FLOW)/post_cts.tcl
+# the repair leaves more setup margin than usual: without a balanced tree the routed wiring took 0.25 ns
+# from paths that the placement's estimate had closed
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100

@@ -147,12 +147,12 @@ module ll_ctrl (
     ll_clock_gate sync_gate (.clock(root_clock), .enable(released || window_sync != 2'b00 || lower_sync != 2'b00),
                              .gated(sync_clock));
 
-    // held, code and the encoder are clocked through the sequence's clock, so that only four
-    // gates see clk at its full rate during a conversion
-    ll_clock_gate held_gate (.clock(sequence_clock), .enable(held_load || normalising || shifting || (idle && start)),
+    // the held count, the code and the encoder have gates of their own from the root, so that every
+    // domain of the sequence is one gate deep
+    ll_clock_gate held_gate (.clock(root_clock), .enable(sequence_enable && (held_load || normalising || shifting || (idle && start))),
                              .gated(held_clock));
-    ll_clock_gate log2_gate (.clock(sequence_clock), .enable(log2_start || log2_busy), .gated(log2_clock));
-    ll_clock_gate code_gate (.clock(sequence_clock), .enable(timed_out || (phase == ENCODE && encode_step == ENCODED)),
+    ll_clock_gate log2_gate (.clock(root_clock), .enable(log2_start || log2_busy), .gated(log2_clock));
+    ll_clock_gate code_gate (.clock(root_clock), .enable(sequence_enable && (timed_out || (phase == ENCODE && encode_step == ENCODED))),
                              .gated(code_clock));
 
     // synchronisers
