@@ -1,5 +1,9 @@
 lumen-leak detector pair on ramps at the slopes of both discharges
 
+* the slow ramp at ff, 0 c stopped on "timestep too small" at a string resistor's thermal node once the
+* strings hung from the power-down switch; a finer charge tolerance lets it through
+.option chgtol=1e-17
+
 xbias vref 0 0 vbias vh vl vbn ll_bias
 xhi vdda 0 sense vh vbn 0 trip_hi ll_trip
 xlo vdda 0 sense vl vbn 0 trip_lo ll_trip

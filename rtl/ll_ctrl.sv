@@ -223,7 +223,7 @@ module ll_ctrl (
     end
 
     // the sequence is clocked only on the edges where it changes: it sleeps through the
-    // precharge and recharge timers, each discharge and each log2 conversion
+    // precharge and recharge timers and each discharge
     assign sequence_enable = test_mode
                              || (idle && (start || done))
                              || measuring || precharge_end || recharge_half || recharge_end || discharge_end || timed_out
