@@ -181,7 +181,7 @@ position of N's leading one, 2^r is the number of discharges and f = round(512 l
 (ll_log2): x is squared by a shift-and-add over 13 clk, and each square at or above 2 gives a
 fractional bit of one and is halved. Eleven bits are formed and the result rounded to nine, in
 155 clk. The code of a phase is within 0.72 LSB (1/512 octave) of 512 log2 of its count for every
-count over all octaves (encoder bench, C12). code is the first phase's value less the second's. A
+count over all octaves (encoder bench, C13). code is the first phase's value less the second's. A
 negative difference, which no working core gives, is written as 0.
 
 Overflow. A discharge phase whose count reaches 7 x 2^20 (29.4 ms), or a discharge whose time
@@ -211,8 +211,8 @@ conversion. In test mode PD stays low from the moment test_mode is high, and the
 the core the same 16.4 us to settle before the first release. VH, VL and VBN settle within a few
 tenths of a microsecond, far inside the first precharge, and VBIAS is first used after the second
 precharge. The first conversion after power-down reads like a settled one to within 2e-5 C at ss,
-0 C and 0.0013 C at ff, 100 C (wake bench, C12, extracted). In power-down the core draws 3.2 nA
-from VDDA and VREF together at tt, 27 C and 260 nA at ff, 100 C (idle bench, C12, extracted),
+0 C and 0.0013 C at ff, 100 C (wake bench, C13, extracted). In power-down the core draws 3.2 nA
+from VDDA and VREF together at tt, 27 C (idle bench, C13, extracted) and 260 nA at ff, 100 C (I1),
 almost all of it M1's own leakage from SENSE, which the precharge switch holds at VDDA.
 
 The controller's clock is held between conversions. clk passes an or gate that holds it high
@@ -237,12 +237,13 @@ the domains of a conversion:
      - through precharges, recharges and each discharge until its window opens, built as the count
    * - sequence
      - only on the edges where the phase logic changes (start, a timer end, a discharge end, the
-       line measurement, encoding), with the held count, the code and the encoder behind it
+       line measurement, encoding); the held count, the code and the encoder have gates of their
+       own beside it
 
 The routed controller draws 0.29 uW between conversions and 248 uW averaged over one conversion
-at tt, 27 C (471 us), which is 117 nJ (flow bench, C12, typical Liberty, activity from a gate-level
+at tt, 27 C (471 us), which is 117 nJ (flow bench, C13, typical Liberty, activity from a gate-level
 run of the routed netlist with its typical delays). The core draws 3.24 uA over the same
-conversion (convert bench, C12, extracted), 1.82 nJ at 1.2 V with its wake-up included, so one
+conversion (convert bench, C13, extracted), 1.82 nJ at 1.2 V with its wake-up included, so one
 conversion costs about 119 nJ in all; benches share no results, so the sum is taken here from the
 two runs. The conversion power misses its 100 uW row. A flip-flop whose clock runs at 250 MHz costs
 14 uW in the kit's typical Liberty and a kit clock gate 4 to 12 uW, and the synchronisers, the low
@@ -400,6 +401,10 @@ are:
      - ``signoff sim signoff/lumen_leak.toml sweep`` on the tree of commit 66b8e17 (the extracted
        core at every corner and its 30 mismatch samples), then ``python3 benches/curvature.py``
        on its run folders, which gave the reading's constants
+   * - C13
+     - ``.ci/run`` on a clean clone of commit 44027ea with an empty HOME
+   * - I1
+     - ``signoff sim signoff/lumen_leak.toml idle --corner tt,ff`` on the tree of commit 553763d
    * - RP1
      - ``make ripple`` on the tree of commit c78d1e2
    * - SP2
@@ -438,9 +443,9 @@ are:
      - C9
    * - The same over 1 C steps through the controller's code (error_margin_code)
      - within 1.0 C
-     - 0.66 C at ff; 0.26 C at sf
+     - 0.56 C at ff
      - model
-     - C9
+     - C13
    * - Trimmed error under mismatch, mean and 3 sigma, 30 samples, tt, 1.08 V, at 0, 50, 75, 100 C
      - within 2.5 C
      - -0.46 to 0.27 C, -0.39 to 0.19 C, -0.36 to 0.07 C, -0.02 to 0.47 C
@@ -478,9 +483,9 @@ are:
      - C9
    * - Quantisation step at 100 C, tt (quantisation, stretch)
      - at most 0.5 C
-     - 0.49 C
+     - 0.33 C
      - model
-     - C9
+     - C13
    * - Error after a one-point trim at 50 C (error_one_point, stretch)
      - within 3 C
      - 3.53 C at ff (missed); 0.11 C at tt
@@ -528,29 +533,29 @@ are:
      - C9
    * - Failed checks of the controller's testbench (logic_bench)
      - 0
-     - 0 of 1383
+     - 0 of 1999
      - model and RTL
-     - C9
+     - C13
    * - Raw counts against the trip_raw pulse widths (raw_counts)
      - at most 1 count
-     - 0.85 count
+     - 0.77 count
      - model and RTL
-     - C9
+     - C13
    * - Controller outputs unknown after reset, Icarus (logic_reset)
      - 0
      - 0
      - RTL
-     - C9
+     - C13
    * - Setup and hold slack of the routed controller, slow and fast, 5% derate
      - at least 0
-     - 0.226 ns (setup, slow), 0.108 ns (hold, fast)
+     - 0.063 ns (setup, slow), 0.032 ns (hold, fast)
      - routed netlist
-     - C9
+     - C13
    * - Routing and antenna violations of the routed controller
      - 0
      - 0
      - routed layout
-     - C9
+     - C13
    * - Calibration spread, 3 sigma of the error after trim over 0 to 100 C, tt, trimmed from 1 conversion and from the mean of 16
      - (none)
      - 0.50 C and 0.14 C
@@ -586,11 +591,11 @@ are:
      - 11967 um2
      - layout
      - C9
-   * - Area of the routed controller
-     - reported
-     - 39316 um2 of cells in a 94618 um2 die (54% utilisation)
-     - routed layout
-     - C9
+   * - Area of the controller's cells (controller_area)
+     - at most 13000 um2
+     - 22104 um2 (missed; 39316 um2 in C9, with the log2 table)
+     - synthesis
+     - C13
 
 Noise. ngspice's devices are silent in a transient, so every noise figure here is an estimate: the
 model's shot noise is sized from .noise runs of M1 and SENSE at each gate level at each corner,

@@ -543,7 +543,9 @@ the reviewer's arithmetic; the others come from small ngspice and OpenSTA runs o
    * - W8
      - The conversion's power estimate leaves no margin to 100 uW.
      - minor
-     - The encoder and the held and code registers are clocked through the sequence's gate.
+     - The encoder and the held and code registers were first clocked through the sequence's gate;
+       that routing missed setup at slow, so each has its own gate from the root again. The row
+       stays open.
      - flow bench (conversion_power_uw); the row is open.
    * - W9
      - About 13,900 um2 of cells is expected against 13,000 um2 (estimate).

@@ -47,8 +47,6 @@ export PRE_CTS_TCL = $(LL_FLOW)/unclocked.tcl
 # again with the tree built, so that the repair times propagated clocks
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(LL_FLOW)/post_cts.tcl
-# the repair leaves more setup margin than usual: without a balanced tree the routed wiring took 0.25 ns
-# from paths that the placement's estimate had closed
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100

@@ -63,6 +63,8 @@ the plan that are not met, are listed in `signoff/pending`.
 | C9 | `.ci/run` on a clean clone of commit 905b637 with an empty HOME, which runs `signoff run` on signoff/ll_core.toml and signoff/lumen_leak.toml |
 | C10 | `.ci/run` on a clean clone of commit 414dbc2 (this README's figures and the datasheet written in), with an empty HOME; every figure of signoff's values table equal to C9's |
 | S2 | `signoff sim signoff/lumen_leak.toml sweep` on the tree of commit 66b8e17 (extracted core, every corner and 30 mismatch samples), then `python3 benches/curvature.py` on its folders, which fitted the reading's constants |
+| C13 | `.ci/run` on a clean clone of commit 44027ea with an empty HOME (the power-down, the gated controller and the log2 encoder) |
+| I1 | `signoff sim signoff/lumen_leak.toml idle --corner tt,ff` on the tree of commit 553763d |
 | RP1 | `make ripple` on the tree of commit c78d1e2 |
 | SP2 | `make spread` at commit 905b637 |
 | XR2 | `make crossings` on the tree of commit 905b637, with sense_other and m1_ic run by hand after the target stopped on trip_pair's miss at ff_hot_low (doc/crossings.rst) |
@@ -88,21 +90,21 @@ the limit.
 | Slowest of 30 mismatch samples, ss, 0 C (mismatch_finishing) | at most 30 ms | 23.9 ms | 20% | extracted |
 | Analog supply current, tt, 27 C (supply_current) | at most 4 uA | 3.24 uA | 19% | extracted |
 | Model against transistors (model_agreement) | within 0.5 C | 0.025 tt, 0.015 ss, 0.088 ff, 0.015 sf, 0.037 fs C | 82% | model and extracted |
-| Failed checks of the controller's testbench (logic_bench) | 0 | 0 of 1383 | met | model and RTL |
-| Raw counts against the pulse widths (raw_counts) | at most 1 count | 0.85 | 15% | model and RTL |
-| Outputs unknown after reset in Icarus (logic_reset) | 0 | 0 | met | RTL |
-| Setup slack, slow and fast, 5% derate (flow_setup) | at least 0 | 0.226 ns (slow) | 0.226 ns | routed netlist |
-| Hold slack, slow and fast, 5% derate (flow_hold) | at least 0 | 0.108 ns (fast) | 0.108 ns | routed netlist |
-| Routing and antenna violations (flow_violations) | 0 | 0 | met | routed layout |
+| Failed checks of the controller's testbench (logic_bench), C13 | 0 | 0 of 1999 | met | model and RTL |
+| Raw counts against the pulse widths (raw_counts), C13 | at most 1 count | 0.77 | 23% | model and RTL |
+| Outputs unknown after reset in Icarus (logic_reset), C13 | 0 | 0 | met | RTL |
+| Setup slack, slow and fast, 5% derate (flow_setup), C13 | at least 0 | 0.063 ns (slow) | 0.063 ns | routed netlist |
+| Hold slack, slow and fast, 5% derate (flow_hold), C13 | at least 0 | 0.032 ns (fast) | 0.032 ns | routed netlist |
+| Routing and antenna violations (flow_violations), C13 | 0 | 0 | met | routed layout |
 | Stretch: error after a one-point trim at 50 C (error_one_point) | within 3 C | 3.53 C at ff (missed); 0.11 C at tt | -18% | extracted |
-| Stretch: quantisation step at 100 C, tt (quantisation) | at most 0.5 C | 0.49 C | 2% | model |
+| Stretch: quantisation step at 100 C, tt (quantisation), C13 | at most 0.5 C | 0.33 C (0.49 C in C9 with the log2 table) | 35% | model |
 
-The project's own rows, all from C9:
+The project's own rows, from C9 unless a row names C13:
 
 | Row | Limit | Figure | Margin |
 |---|---|---|---|
 | Error after trim, the design target (error_margin), extracted | at most 1.0 C | 0.47 C at ff | 53% |
-| The same through the controller's code, 1 C steps (error_margin_code), model | at most 1.0 C | 0.66 C at ff | 34% |
+| The same through the controller's code, 1 C steps (error_margin_code), model, C13 | at most 1.0 C | 0.56 C at ff | 44% |
 | Detectors' share of the ratio error on the real discharge (detector_error), extracted | at most 0.3% | 1.81% at ff (missed); 0.50% at best | -503% |
 | VBIAS excursion in the second window (vbias_excursion), extracted | at most 20 uV | 362 uV at ff (missed); 29 uV at best | -1710% |
 | Largest coupling from a trip output to a level net or SENSE (trip_coupling), extracted | at most 0.1 fF | 0.018 fF | 82% |
@@ -112,13 +114,21 @@ The project's own rows, all from C9:
 | lnR change with a four times weaker precharge switch (precharge_switch), schematic | at most 0.1% | 0.011% at tt | 89% |
 | Reading shift for a 60 mV supply step between the discharges (supply_step), extracted | at most 1.5 C | 0.54 C at fs | 64% |
 | Detector window change between the two slopes on ramps (detector_window), schematic | at most 0.3% | 0.295% at ff | 2% |
+| Core current in power-down, tt, 27 C (idle_current), extracted, C13 | at most 10 nA | 3.2 nA | 68% |
+| First reading after power-down against a settled one (wake_shift), extracted, C13 | at most 0.1 C | 2e-5 C at ss, 0.0013 C at ff | 99% |
+| Log code against 512 log2 of the count (log_encoding), RTL, C13 | at most 1 LSB | 0.72 LSB | 28% |
+| Controller power between conversions (controller_idle_power), routed netlist, C13 | at most 1 uW | 0.29 uW | 71% |
+| Controller power over a conversion, tt, 27 C (controller_power), routed netlist, C13 | at most 100 uW | 248 uW (missed) | -148% |
+| Controller area (controller_area), synthesis, C13 | at most 13000 um2 | 22104 um2 (missed) | -70% |
 
 Other figures:
 
 | Quantity | Figure | Source, run |
 |---|---|---|
 | Core area (ll_core.area_um2) | 11967 um2 (9445 um2 at commit 977086c, before the drop and sense capacitors grew) | layout, C9 |
-| Controller area | 39316 um2 of cells in a 94618 um2 die | routed layout, C9 |
+| Controller area | 22104 um2 of cells (C13); 39316 um2 in C9, with the log2 table and the 56-flip-flop line measurement | synthesis, C13 and C9 |
+| Core current in power-down at ff, 100 C | 260 nA, mostly M1's leakage from SENSE held at VDDA | extracted, I1 |
+| Energy of one conversion, tt, 27 C | controller 117 nJ (flow bench) and core 1.82 nJ (3.24 uA x 1.2 V x 0.47 ms, convert bench), taken together by hand | routed netlist and extracted, C13 |
 | tB at 100 C | 581 ns tt, 2.78 us ss, 154 ns ff, 1.22 us sf, 307 ns fs (47 ns at ff at commit 977086c) | extracted, C9 |
 | The reading's constants | c0 = -778.3858 K, c1 = -2.276117, A_ref = 1589.278 K; one-point B0 = -81.80573 K, C = -868.686 K | extracted, S2 |
 | Calibration spread, 3 sigma, trimmed from 1 and from 16 conversions, tt | 0.50 C and 0.14 C | model (noise estimated from .noise), SP2 |
@@ -176,8 +186,10 @@ The planted faults are patches that signoff applies to a copy:
 
 ## Controller
 
-In normal mode the controller runs from clk. It precharges for 4096 clk, discharges with M1's
-gate at ground, precharges for 4096 clk with the gate at V_BIAS, discharges again, and encodes.
+In normal mode the controller runs from clk. It precharges for 4097 clk, discharges with M1's
+gate at ground, precharges for 4097 clk with the gate at V_BIAS, discharges again, and encodes
+each count by repeated squaring. The core is powered down and the clock held between
+conversions; kit clock gates clock each part only while it works.
 Each discharge phase repeats its discharge, doubling the number of repeats up to 64 until the
 count reaches 1024, and each repeat is released from a tap of a line of kit delay cells, measured
 against clk at the start of the conversion, so that the releases are spread evenly over one clock
