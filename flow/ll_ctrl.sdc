@@ -58,16 +58,22 @@ set_multicycle_path -hold 1 -to [get_cells code0*]
 
 set_false_path -from [get_ports rst_n] -to [get_clocks clk]
 
-# the next release's tap is written halfway through a recharge, 128 clk after the discharge count
-# last changed, and the line measurement's result stands for eight clk between trials
+# the squarer takes a step every second clk of its gate
+set squarer [get_cells {log2.x* log2.partial* log2.bits* log2.step* log2.multiplier*}]
+set_multicycle_path -setup 2 -from $squarer -to $squarer
+set_multicycle_path -hold 1 -from $squarer -to $squarer
+
+# the next release's tap is weighed from the middle of a recharge, 128 clk after the discharge
+# count last changed, and the line measurement's result stands for eight clk between trials
 set_multicycle_path -setup 2 -from [get_cells {discharges* period_taps*}] -to [get_cells tap_select*]
 set_multicycle_path -hold 1 -from [get_cells {discharges* period_taps*}] -to [get_cells tap_select*]
 
 # test_mode is a static level that changes only while rst_n is low
 set_false_path -from [get_ports test_mode]
 
-# trip_hi and trip_lo come from the core's detectors, asynchronous to both clocks, and enter
-# the controller through two-flip-flop synchronisers
+# trip_hi and trip_lo come from the core's detectors, asynchronous to both clocks; their window
+# enters through one flip-flop whose output the gates' latches sample a period later, and trip_lo
+# alone through a flip-flop of the sequence, in test mode only
 set_false_path -from [get_ports {trip_hi trip_lo}]
 
 # delay line

@@ -22,6 +22,7 @@ module ll_ctrl (
 
     localparam int COUNT_BITS       = 23;
     localparam int CASCADE_BITS     = 6;
+    localparam int MIDDLE_BITS      = 14;
     localparam int PRECHARGE_BIT    = 12;
     localparam int RECHARGE_BIT     = 8;
     localparam int TIMEOUT_BIT      = 22;
@@ -61,21 +62,17 @@ module ll_ctrl (
     logic                          awake;
     logic                          root_clock;
     logic                          sequence_clock;
-    logic                          sync_clock;
-    logic                          held_clock;
-    logic                          code_clock;
-    logic                          log2_clock;
-    logic                          held_load;
-    logic [CASCADE_BITS:0]         count_clock;
-    logic [CASCADE_BITS:0]         timer_clock;
+    logic [CASCADE_BITS+1:0]       count_clock;
+    logic [CASCADE_BITS+1:0]       timer_clock;
     logic                          sequence_enable;
     logic                          idle;
     logic                          released;
-    logic [1:0]                    window_sync;
-    logic [1:0]                    lower_sync;
+    logic                          window_sync;
+    logic                          lower_sync;
+    logic                          opened;
+    logic                          window_open;
     logic [COUNT_BITS-1:0]         count;
     logic [COUNT_BITS-1:0]         timer;
-    logic [COUNT_BITS-1:0]         held;
     logic [4:0]                    exponent;
     logic [2:0]                    octaves;
     logic [6:0]                    discharges;
@@ -103,11 +100,16 @@ module ll_ctrl (
     logic                          precharging;
     logic                          discharge_end;
     logic                          last_repeat;
+    logic                          octave_full;
     logic                          phase_end;
     logic                          timed_out;
     logic                          precharge_end;
     logic                          recharge_end;
-    logic                          recharge_half;
+    logic                          weighing;
+    logic                          second_in_timer;
+    logic                          count_run;
+    logic                          count_shift;
+    logic                          count_in;
     logic                          encoding;
     logic                          normalising;
     logic                          shifting;
@@ -118,7 +120,7 @@ module ll_ctrl (
     logic [2:0]                    trial_bit;
     logic [TAP_BITS-1:0]           trial_passed;
     logic [5:0]                    dither_step;
-    logic [TAP_BITS+5:0]           dither_product;
+    logic [TAP_BITS:0]             dither_sum;
 
     // reset
     // copied through always_comb, which runs once at time zero after the flip-flops wait,
@@ -143,59 +145,52 @@ module ll_ctrl (
     assign root_clock  = clock_held & strobe_held;
 `endif
 
+    // the encoder and the code share the sequence's gate, which runs on every clk of the encoding
     ll_clock_gate sequence_gate (.clock(root_clock), .enable(sequence_enable), .gated(sequence_clock));
-    ll_clock_gate sync_gate (.clock(root_clock), .enable(released || window_sync != 2'b00 || lower_sync != 2'b00),
-                             .gated(sync_clock));
 
-    // the held count, the code and the encoder have gates of their own from the root, so that every
-    // domain of the sequence is one gate deep
-    ll_clock_gate held_gate (.clock(root_clock), .enable(sequence_enable && (held_load || normalising || shifting || (idle && start))),
-                             .gated(held_clock));
-    ll_clock_gate log2_gate (.clock(root_clock), .enable(log2_start || log2_busy), .gated(log2_clock));
-    ll_clock_gate code_gate (.clock(root_clock), .enable(sequence_enable && (timed_out || (phase == ENCODE && encode_step == ENCODED))),
-                             .gated(code_clock));
-
-    // synchronisers
+    // synchroniser
     // the count runs on the window, trip_hi and not trip_lo, in which each trip changes one input
-    // of the and, so it cannot glitch; the discharge ends on trip_lo, which a tester that strobes
-    // only after the lower trip must still see. Both have two stages, so the count equals the
-    // window in clock periods within one count
+    // of the and, so it cannot glitch. window_sync is the only flip-flop that samples it at the full
+    // rate; the latches of the count, timer and sequence gates take its output a period later and
+    // form the second stage, which leaves it nearly a whole period to settle
     assign window = trip_hi & ~trip_lo;
 
-    always_ff @(posedge sync_clock or negedge reset_n) begin
-        if (!reset_n) begin
-            window_sync <= 2'b00;
-            lower_sync  <= 2'b00;
-        end else if (!released) begin
-            window_sync <= 2'b00;
-            lower_sync  <= 2'b00;
-        end else begin
-            window_sync <= {window_sync[0], window};
-            lower_sync  <= {lower_sync[0], trip_lo};
-        end
-    end
+    always_ff @(posedge root_clock or negedge reset_n)
+        if (!reset_n)
+            window_sync <= 1'b0;
+        else
+            window_sync <= released && window;
 
     // phase conditions
     assign discharging   = phase[1] & phase[0];
     assign precharging   = !phase[1] & phase[0];
-    assign counting      = discharging && released && window_sync[1] && !count_full;
+    assign counting      = discharging && released && window_sync && !count_full;
+    // in test mode the second discharge counts in the timer, which is idle there, so the first count
+    // stays in the count for the shift-out
+    assign second_in_timer = test_mode && phase[2];
+    assign count_run     = counting && !second_in_timer;
     // the ends of the count and of the timer test a few upper bits only, because the upper bits are
-    // clocked two gates from the root and reach the gates' enables late
-    assign count_full    = &count[COUNT_BITS-1:COUNT_BITS-3];
+    // clocked three gates from the root and reach the gates' enables late
+    assign count_full    = second_in_timer ? &timer[COUNT_BITS-1:COUNT_BITS-3] : &count[COUNT_BITS-1:COUNT_BITS-3];
     assign timer_full    = timer[TIMEOUT_BIT];
-    assign discharge_end = discharging && released && lower_sync[1];
-    assign last_repeat   = test_mode || ((discharges + 7'd1 == 7'd1 << octaves)
+    // a discharge ends when its window closes; a tester may strobe only after the lower trip, so
+    // test mode ends it on trip_lo
+    assign window_open   = discharging && released && window_sync && !opened;
+    assign discharge_end = discharging && released && (test_mode ? lower_sync : opened && !window_sync);
+    // an octave of repeats is complete when discharges holds 2^octaves - 1
+    assign octave_full   = discharges == 7'((8'd1 << octaves) - 8'd1);
+    assign last_repeat   = test_mode || (octave_full
                                          && (count >= COUNT_BITS'(REPEAT_COUNT) || octaves == 3'(REPEAT_OCTAVES)));
     assign phase_end     = discharge_end && last_repeat;
     assign timed_out     = discharging && !test_mode && (count_full || (released && timer_full));
     assign precharge_end = precharging && (test_mode || (timer[PRECHARGE_BIT] && encode_step == ENCODED));
     assign recharge_end  = discharging && !released && timer[RECHARGE_BIT];
-    assign recharge_half = discharging && !released && timer[RECHARGE_BIT-1:0] == 8'h80;
+    // the dither's tap is weighed in six clk from the recharge's middle, while the line is empty
+    assign weighing      = discharging && !released && timer[RECHARGE_BIT-1:3] == 5'b10000 && timer[2:0] < 3'd6;
     assign encoding      = !test_mode && (phase == PRE1 || phase == ENCODE) && encode_step != ENCODED;
-    assign normalising   = encoding && encode_step == NORMALISE && !held[COUNT_BITS-1] && exponent != 5'd0;
+    assign normalising   = encoding && encode_step == NORMALISE && !count[COUNT_BITS-1] && exponent != 5'd0;
     assign shifting      = test_mode && idle && !start;
     assign log2_start    = encoding && encode_step == NORMALISE && !normalising;
-    assign held_load     = phase_end && (phase == DIS0 || !test_mode);
 
     // line measurement trials
     assign measuring     = !test_mode && phase == PRE0 && timer[PRECHARGE_BIT-1:6] == '0 && timer[5:4] != 2'b00;
@@ -226,7 +221,7 @@ module ll_ctrl (
     // precharge and recharge timers and each discharge
     assign sequence_enable = test_mode
                              || (idle && (start || done))
-                             || measuring || precharge_end || recharge_half || recharge_end || discharge_end || timed_out
+                             || measuring || precharge_end || weighing || recharge_end || window_open || discharge_end || timed_out
                              || encoding || (phase == ENCODE && encode_step == ENCODED);
 
     // sequence, repeats and line measurement
@@ -238,6 +233,8 @@ module ll_ctrl (
             idle        <= 1'b1;
             done        <= 1'b0;
             released    <= 1'b0;
+            opened      <= 1'b0;
+            lower_sync  <= 1'b0;
             octaves     <= '0;
             discharges  <= '0;
             encode_step <= ENCODED;
@@ -260,10 +257,13 @@ module ll_ctrl (
             else if (discharge_end)
                 released <= 1'b0;
 
+            opened     <= (phase_next == DIS0 || phase_next == DIS1) && released && !discharge_end && (opened || window_open);
+            lower_sync <= test_mode && released && trip_lo;
+
             discharges <= discharges_next;
             if (idle || precharge_end)
                 octaves <= '0;
-            else if (discharge_end && !phase_end && discharges + 7'd1 == 7'd1 << octaves)
+            else if (discharge_end && !phase_end && octave_full)
                 octaves <= octaves + 3'd1;
 
             // one trial a bit, most significant first: an edge is launched into the line and the
@@ -284,8 +284,8 @@ module ll_ctrl (
                 tap_select <= trial_bit == 3'd0 ? '0 : trial_passed | TAP_BITS'(1 << (trial_bit - 3'd1));
             else if (phase_end)
                 tap_select <= '0;
-            else if (recharge_half)
-                tap_select <= dither_product[TAP_BITS+5:6];
+            else if (weighing)
+                tap_select <= dither_sum[TAP_BITS:1];
 
             // encoding of each phase's count, in the precharge after it and in encode
             if (phase_end && !test_mode)
@@ -299,7 +299,7 @@ module ll_ctrl (
 
             if (phase_end || (idle && start))
                 exponent <= 5'(COUNT_BITS - 1);
-            else if (normalising || shifting)
+            else if (normalising)
                 exponent <= exponent - 5'd1;
 
             if (encode_step == WRITE)
@@ -314,103 +314,135 @@ module ll_ctrl (
 
     assign busy = !idle;
 
-    // held count
-    // the first phase's count, normalised in place for its code; in test mode the tester shifts
-    // it out on sdo, and after its last bit the second phase's count is copied in and follows
-    always_ff @(posedge held_clock or negedge reset_n) begin
-        if (!reset_n)
-            held <= '0;
-        else if (idle && start)
-            held <= '0;
-        else if (held_load)
-            held <= count;
-        else if (shifting && exponent == 5'd0)
-            held <= count;
-        else
-            held <= held << 1;
-    end
-
-    assign sdo = test_mode & held[COUNT_BITS-1];
+    assign sdo = test_mode & count[COUNT_BITS-1];
 
     // output code
     // a reading below zero (tB longer than t0) cannot come from a working core, so it is held at zero
-    always_ff @(posedge code_clock or negedge reset_n) begin
+    always_ff @(posedge sequence_clock or negedge reset_n) begin
         if (!reset_n)
             code <= '0;
         else if (timed_out)
             code <= '1;
-        else
+        else if (phase == ENCODE && encode_step == ENCODED)
             code <= code0[CODE_BITS-1] ? '0 : code0[13:0];
     end
 
     // count
     // the low bits form a cascade: bit k is clocked through its own gate from bit k-1's clock,
-    // enabled by bit k-1, so it is clocked only on a carry. The upper bits count on a gate from bit
-    // 0's clock, enabled when the low bits are all ones, which keeps them two gates from the root
-    assign count_clear = (idle && start) || (phase_end && phase == DIS0);
+    // enabled by bit k-1, so it is clocked only on a carry. Bits 6 to 13 count on a gate from bit
+    // 0's clock, enabled when the low bits are all ones, which keeps them two gates from the root,
+    // and bits 14 to 22 on a gate from theirs, so that no incrementer is longer than nine bits.
+    // A clear or a shift opens every gate. The count is normalised in place for its code, and in
+    // test mode it shifts out on sdo with the timer behind it
+    assign count_clear = (idle && start) || (precharge_end && phase == PRE1 && !test_mode);
+    // the whole normalise step shifts, so that the count's gate and multiplexers see only the
+    // sequence; the shift on the step's last clk, after the leading one has reached the top,
+    // leaves the count unused, because the encoder takes its value on that edge
+    assign count_shift = (encoding && encode_step == NORMALISE) || shifting;
+    assign count_in    = shifting && timer[COUNT_BITS-1];
 
-    ll_clock_gate count_gate (.clock(root_clock), .enable(counting || count_clear), .gated(count_clock[0]));
+    ll_clock_gate count_gate (.clock(root_clock), .enable(count_run || count_clear || count_shift), .gated(count_clock[0]));
 
     for (genvar k = 1; k < CASCADE_BITS; k++) begin : count_carry
-        ll_clock_gate gate (.clock(count_clock[k-1]), .enable(count[k-1] || count_clear), .gated(count_clock[k]));
+        ll_clock_gate gate (.clock(count_clock[k-1]), .enable(count[k-1] || count_clear || count_shift),
+                            .gated(count_clock[k]));
     end
 
-    ll_clock_gate count_upper_gate (.clock(count_clock[0]), .enable((&count[CASCADE_BITS-1:0]) || count_clear),
-                                    .gated(count_clock[CASCADE_BITS]));
+    ll_clock_gate count_middle_gate (.clock(count_clock[0]), .enable((&count[CASCADE_BITS-1:0]) || count_clear || count_shift),
+                                     .gated(count_clock[CASCADE_BITS]));
+    ll_clock_gate count_upper_gate (.clock(count_clock[CASCADE_BITS]),
+                                    .enable((&count[MIDDLE_BITS-1:CASCADE_BITS]) || count_clear || count_shift),
+                                    .gated(count_clock[CASCADE_BITS+1]));
 
     for (genvar k = 0; k < CASCADE_BITS; k++) begin : count_bit
         always_ff @(posedge count_clock[k] or negedge reset_n)
             if (!reset_n)
                 count[k] <= 1'b0;
+            else if (count_clear)
+                count[k] <= 1'b0;
+            else if (count_shift)
+                count[k] <= k == 0 ? count_in : count[(k == 0 ? 0 : k - 1)];
             else
-                count[k] <= !count_clear && !count[k];
+                count[k] <= !count[k];
     end
 
     always_ff @(posedge count_clock[CASCADE_BITS] or negedge reset_n)
         if (!reset_n)
-            count[COUNT_BITS-1:CASCADE_BITS] <= '0;
+            count[MIDDLE_BITS-1:CASCADE_BITS] <= '0;
         else if (count_clear)
-            count[COUNT_BITS-1:CASCADE_BITS] <= '0;
+            count[MIDDLE_BITS-1:CASCADE_BITS] <= '0;
+        else if (count_shift)
+            count[MIDDLE_BITS-1:CASCADE_BITS] <= count[MIDDLE_BITS-2:CASCADE_BITS-1];
         else
-            count[COUNT_BITS-1:CASCADE_BITS] <= count[COUNT_BITS-1:CASCADE_BITS] + 1'b1;
+            count[MIDDLE_BITS-1:CASCADE_BITS] <= count[MIDDLE_BITS-1:CASCADE_BITS] + 1'b1;
+
+    always_ff @(posedge count_clock[CASCADE_BITS+1] or negedge reset_n)
+        if (!reset_n)
+            count[COUNT_BITS-1:MIDDLE_BITS] <= '0;
+        else if (count_clear)
+            count[COUNT_BITS-1:MIDDLE_BITS] <= '0;
+        else if (count_shift)
+            count[COUNT_BITS-1:MIDDLE_BITS] <= count[COUNT_BITS-2:MIDDLE_BITS-1];
+        else
+            count[COUNT_BITS-1:MIDDLE_BITS] <= count[COUNT_BITS-1:MIDDLE_BITS] + 1'b1;
 
     // timer
     // the same structure; it runs through precharges, recharges and each discharge until the
-    // window opens, and restarts at each phase and each discharge's end
-    assign timer_run   = !test_mode && !idle && !counting && !timer_full;
-    assign timer_clear = (phase_next != phase) || discharge_end;
+    // window opens, and restarts at the start and at the end of each precharge and each discharge.
+    // In test mode it holds the second count instead
+    assign timer_run   = test_mode ? counting && second_in_timer : !idle && !counting && !timer_full;
+    assign timer_clear = (idle && start) || (!test_mode && (precharge_end || discharge_end));
 
-    ll_clock_gate timer_gate (.clock(root_clock), .enable(timer_run || timer_clear), .gated(timer_clock[0]));
+    ll_clock_gate timer_gate (.clock(root_clock), .enable(timer_run || timer_clear || shifting), .gated(timer_clock[0]));
 
     for (genvar k = 1; k < CASCADE_BITS; k++) begin : timer_carry
-        ll_clock_gate gate (.clock(timer_clock[k-1]), .enable(timer[k-1] || timer_clear), .gated(timer_clock[k]));
+        ll_clock_gate gate (.clock(timer_clock[k-1]), .enable(timer[k-1] || timer_clear || shifting), .gated(timer_clock[k]));
     end
 
-    ll_clock_gate timer_upper_gate (.clock(timer_clock[0]), .enable((&timer[CASCADE_BITS-1:0]) || timer_clear),
-                                    .gated(timer_clock[CASCADE_BITS]));
+    ll_clock_gate timer_middle_gate (.clock(timer_clock[0]), .enable((&timer[CASCADE_BITS-1:0]) || timer_clear || shifting),
+                                     .gated(timer_clock[CASCADE_BITS]));
+    ll_clock_gate timer_upper_gate (.clock(timer_clock[CASCADE_BITS]),
+                                    .enable((&timer[MIDDLE_BITS-1:CASCADE_BITS]) || timer_clear || shifting),
+                                    .gated(timer_clock[CASCADE_BITS+1]));
 
     for (genvar k = 0; k < CASCADE_BITS; k++) begin : timer_bit
         always_ff @(posedge timer_clock[k] or negedge reset_n)
             if (!reset_n)
                 timer[k] <= 1'b0;
+            else if (timer_clear)
+                timer[k] <= 1'b0;
+            else if (shifting)
+                timer[k] <= k == 0 ? 1'b0 : timer[(k == 0 ? 0 : k - 1)];
             else
-                timer[k] <= !timer_clear && !timer[k];
+                timer[k] <= !timer[k];
     end
 
     always_ff @(posedge timer_clock[CASCADE_BITS] or negedge reset_n)
         if (!reset_n)
-            timer[COUNT_BITS-1:CASCADE_BITS] <= '0;
+            timer[MIDDLE_BITS-1:CASCADE_BITS] <= '0;
         else if (timer_clear)
-            timer[COUNT_BITS-1:CASCADE_BITS] <= '0;
+            timer[MIDDLE_BITS-1:CASCADE_BITS] <= '0;
+        else if (shifting)
+            timer[MIDDLE_BITS-1:CASCADE_BITS] <= timer[MIDDLE_BITS-2:CASCADE_BITS-1];
         else
-            timer[COUNT_BITS-1:CASCADE_BITS] <= timer[COUNT_BITS-1:CASCADE_BITS] + 1'b1;
+            timer[MIDDLE_BITS-1:CASCADE_BITS] <= timer[MIDDLE_BITS-1:CASCADE_BITS] + 1'b1;
+
+    always_ff @(posedge timer_clock[CASCADE_BITS+1] or negedge reset_n)
+        if (!reset_n)
+            timer[COUNT_BITS-1:MIDDLE_BITS] <= '0;
+        else if (timer_clear)
+            timer[COUNT_BITS-1:MIDDLE_BITS] <= '0;
+        else if (shifting)
+            timer[COUNT_BITS-1:MIDDLE_BITS] <= timer[COUNT_BITS-2:MIDDLE_BITS-1];
+        else
+            timer[COUNT_BITS-1:MIDDLE_BITS] <= timer[COUNT_BITS-1:MIDDLE_BITS] + 1'b1;
 
     // log code of a phase: 512 (e - r) + f, with 2^r discharges
     ll_log2 log2 (
-        .clk(log2_clock),
+        .clk(sequence_clock),
         .rst_n(reset_n),
         .start(log2_start),
-        .value(held[COUNT_BITS-1 -: 16]),
+        .value(count[COUNT_BITS-1 -: 16]),
         .busy(log2_busy),
         .fraction(fraction)
     );
@@ -419,10 +451,10 @@ module ll_ctrl (
 
     // release dither
     // the k-th discharge of a phase leaves from tap bitreverse(k) P / 64, so every power-of-two
-    // run of repeats is spread evenly over one clk period; the product is taken 128 clk after
-    // discharges last changed, and is timed as a two-cycle path
-    assign dither_step    = {discharges[0], discharges[1], discharges[2], discharges[3], discharges[4], discharges[5]};
-    assign dither_product = dither_step * period_taps;
+    // run of repeats is spread evenly over one clk period. The product is formed by shift and add,
+    // least significant bit first, in tap_select itself
+    assign dither_step = {discharges[0], discharges[1], discharges[2], discharges[3], discharges[4], discharges[5]};
+    assign dither_sum  = (timer[2:0] == 3'd0 ? '0 : {1'b0, tap_select}) + (dither_step[timer[2:0]] ? {1'b0, period_taps} : '0);
 
     assign line_in = (released || probe) && !test_mode;
 

@@ -24,6 +24,7 @@ module ll_log2 (
     logic [WIDTH+1:0]   sum;
     logic [WIDTH-1:0]   x_next;
     logic               normalise;
+    logic               beat;
 
     // x holds the fraction of the number being squared, its leading one implied; bits collects
     // the log bits behind a marker one, and the run ends when the marker reaches the top
@@ -31,9 +32,10 @@ module ll_log2 (
     assign normalise = step == 4'(NORMALISE_STEP);
 
     // serial squarer
-    // one multiplier bit per clk, least significant first, and partial is halved every clk, which
-    // truncates the product to the width of x. the multiplier bit is picked a clk ahead so its
-    // select stays off the adder's path
+    // one multiplier bit per step, least significant first, and partial is halved every step, which
+    // truncates the product to the width of x. the multiplier bit is picked a step ahead so its
+    // select stays off the adder's path. A step takes two clk (beat), so the adder is timed as a
+    // two-cycle path
     assign multiplicand = {1'b1, x};
     assign sum          = (WIDTH + 2)'(partial) + (multiplier ? (WIDTH + 2)'(multiplicand) : '0);
 
@@ -47,19 +49,25 @@ module ll_log2 (
             bits       <= (BITS + 1)'(1) << BITS;
             step       <= '0;
             multiplier <= 1'b0;
+            beat       <= 1'b0;
         end else if (!busy) begin
+            beat <= 1'b0;
             if (start) begin
                 x          <= value[14 -: WIDTH];
                 bits       <= (BITS + 1)'(1);
                 multiplier <= value[15 - WIDTH];
             end
+        end else if (!beat) begin
+            beat <= 1'b1;
         end else if (normalise) begin
+            beat       <= 1'b0;
             x          <= x_next;
             partial    <= '0;
             bits       <= {bits[BITS-1:0], partial[WIDTH]};
             step       <= '0;
             multiplier <= x_next[0];
         end else begin
+            beat       <= 1'b0;
             partial    <= sum[WIDTH+1:1];
             step       <= step + 4'd1;
             multiplier <= step != 4'(WIDTH) && multiplicand[step + 4'd1];
