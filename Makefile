@@ -60,9 +60,10 @@ spread:
 datasheet-plots:
 	$(PYTHON) doc/datasheet_plots.py build/signoff/lumen_leak build/signoff/lumen_leak/spec/logic/tt doc
 
-# the controller through the stock OpenROAD flow, timed at the slow and fast corners
-flow:
-	$(PYTHON) benches/flow.py --work build/flow
+# the controller through the stock OpenROAD flow, timed at the slow and fast corners, and the energy of
+# a conversion with the extracted core, which signoff hands to the bench
+flow: layout
+	signoff sim signoff/lumen_leak.toml flow --corner tt --out build/flow
 
 # the real-number model's parameter sets, one a corner, from the model bench's block runs and fit
 MODEL_CORNERS := tt ss ff sf fs

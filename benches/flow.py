@@ -1,4 +1,5 @@
-"""Takes ll_ctrl through the stock OpenROAD flow, then times the routed design at the slow and fast corners."""
+"""Takes ll_ctrl through the stock OpenROAD flow, times the routed design at the slow and fast corners, and
+takes the energy of one conversion, controller and analog core."""
 
 import argparse
 import math
@@ -35,6 +36,16 @@ POWER_PARAMS = "tests/cases/model_params/tt.txt"
 POWER_CELSIUS = 27.0
 POWER_WINDOWS = ("idle", "conversion")
 NO_PATH_NS = 1e6
+
+# the core's energy, from a transient of the extracted core in signoff's netlists at the corner of the
+# controller's power
+CORE_DECK = ROOT / "benches" / "core_energy.sp"
+CORE_CORNER = {"SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": POWER_CELSIUS, "SIGNOFF_VDD": 1.2, "SIGNOFF_VREF": 1.2}
+CORE_VOLTS = 1.2
+PRECHARGE_NS = 4096 * 4.0
+CORE_FIGURES = ("wake_charge_pc", "settled_ua", "refill_pc")
+SPICE_FAILURE = re.compile(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open|"
+                           r"no such (command|vector)|failed", re.M)
 
 TIMING = """
 read_liberty $liberty
@@ -163,6 +174,70 @@ def synthesized_line(netlist):
 
 # flow
 
+def core_deck(header, netlist):
+    """The core's deck with signoff's models and cells included after its title line."""
+    title, body = CORE_DECK.read_text().split("\n", 1)
+    return f'{title}\n.include "{header}"\n.include "{netlist}"\n{body}'
+
+
+def core_figures(log):
+    """Wake-and-precharge charge in pC, settled current in uA and the refill bound in pC from the deck's log."""
+    found = SPICE_FAILURE.search(log)
+    if found:
+        raise Failed(f"the core's transient failed ({found[0].strip()})")
+    figures = {}
+    for name in CORE_FIGURES:
+        values = re.findall(rf"^{name} = (\S+)$", log, re.M)
+        if len(values) != 1:
+            raise Failed(f"the core's transient gives no single {name}")
+        try:
+            figures[name] = float(values[0])
+        except ValueError:
+            raise Failed(f"unreadable {name} '{values[0]}'") from None
+        if not math.isfinite(figures[name]):
+            raise Failed(f"{name} is {values[0]}")
+    return figures
+
+
+def check_core_corner():
+    """The core's deck must run where the controller's power is taken, or the two energies do not add."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", *CORE_CORNER):
+        if not os.environ.get(name):
+            raise Failed(f"{name} is not set: the core's energy needs signoff's netlists (signoff sim ... flow)")
+    for name, value in CORE_CORNER.items():
+        given = os.environ[name]
+        try:
+            same = given == value if isinstance(value, str) else float(given) == value
+        except ValueError:
+            same = False
+        if not same:
+            raise Failed(f"{name} is {given}, but the core's energy is taken at {value}")
+
+
+def core_charges(folder):
+    check_core_corner()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "core_energy.sp"
+    deck.write_text(core_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "core_energy.log").write_text(log)
+    if done.returncode:
+        raise Failed(f"ngspice stopped with status {done.returncode} on the core; see {folder / 'core_energy.log'}")
+    try:
+        return core_figures(log)
+    except Failed as error:
+        raise Failed(f"{error}; see {folder / 'core_energy.log'}") from None
+
+
+def core_energy(charges, conversion_ns, releases):
+    """The core's energy of one conversion in nJ: the wake and first precharge, the settled current over the
+    rest of the conversion, and a refill bound for each release."""
+    picocoulombs = (charges["wake_charge_pc"] + charges["settled_ua"] * (conversion_ns - PRECHARGE_NS) * 1e-3
+                    + charges["refill_pc"] * releases)
+    return CORE_VOLTS * picocoulombs * 1e-3
+
+
 def run_flow(work, log_path):
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}"]
     # a make above this one, such as the project's own, must not pass its flags on to the flow
@@ -224,8 +299,9 @@ def power_settings(results):
 
 
 def simulate_window(results, folder, window):
-    """Gate-level run of the routed netlist with its typical delays for one window; gives its VCD and
-    its length in ns. Without the delays the gated clocks race their data in the simulator."""
+    """Gate-level run of the routed netlist with its typical delays for one window; gives its VCD, its
+    length in ns and the core's releases in it. Without the delays the gated clocks race their data in
+    the simulator."""
     folder.mkdir(parents=True, exist_ok=True)
     kit = pathlib.Path(os.environ["PDK_ROOT"])
     built = folder / "power.vvp"
@@ -251,9 +327,10 @@ def simulate_window(results, folder, window):
                            f"+celsius={POWER_CELSIUS:g}", f"+sdf={sdf}"], cwd=run, capture_output=True, text=True)
     (run / "simulation.log").write_text(done.stdout + done.stderr)
     found = re.findall(r"^window_ns = (\S+)$", done.stdout, re.M)
-    if done.returncode or "end of test power" not in done.stdout or len(found) != 1:
+    releases = re.findall(r"^releases = (\d+)$", done.stdout, re.M)
+    if done.returncode or "end of test power" not in done.stdout or len(found) != 1 or len(releases) != 1:
         raise Failed(f"the {window} simulation did not finish; see {run / 'simulation.log'}")
-    return run / "power.vcd", float(found[0])
+    return run / "power.vcd", float(found[0]), int(releases[0])
 
 
 def cell_area(report):
@@ -276,12 +353,12 @@ def total_power(log):
 
 
 def window_power(results, folder, window):
-    vcd, length_ns = simulate_window(results, folder, window)
+    vcd, length_ns, releases = simulate_window(results, folder, window)
     script = vcd.parent / "power.tcl"
     settings = power_settings(results) | {"vcd": vcd}
     script.write_text("".join(f"set {name} {{{value}}}\n" for name, value in settings.items()) + POWER)
     log = openroad(script, vcd.parent / "power.log", f"the {window} power report")
-    return total_power(log), length_ns
+    return total_power(log), length_ns, releases
 
 
 def main(argv):
@@ -298,6 +375,8 @@ def main(argv):
         for name in ("FLOW_HOME", "PDK_ROOT"):
             if not os.environ.get(name):
                 raise Failed(f"{name} is not set")
+
+        charges = core_charges(work / "core")
 
         # a fresh run, so that no stage is taken over from an older one
         shutil.rmtree(orfs, ignore_errors=True)
@@ -319,6 +398,10 @@ def main(argv):
         least = worst(corners)
         area = cell_area((reports / "synth_stat.txt").read_text())
         power = {window: window_power(results, work / "power", window) for window in POWER_WINDOWS}
+        conversion_watts, conversion_ns, releases = power["conversion"]
+        if not releases:
+            raise Failed("the conversion window holds no release of the core")
+        core_nj = core_energy(charges, conversion_ns, releases)
     except (Failed, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -329,13 +412,19 @@ def main(argv):
     print(f"setup_slack_ns = {least['setup'][0]:.3f}")
     print(f"hold_slack_ns = {least['hold'][0]:.3f}")
     print(f"route_violations = {drc + antennas[0]}")
-    idle_watts, _ = power["idle"]
-    conversion_watts, conversion_ns = power["conversion"]
+    idle_watts = power["idle"][0]
+    controller_nj = conversion_watts * conversion_ns
     print(f"cell_area_um2 = {area:.1f}")
     print(f"idle_power_uw = {idle_watts * 1e6:.4f}")
     print(f"conversion_power_uw = {conversion_watts * 1e6:.3f}")
     print(f"conversion_us = {conversion_ns / 1e3:.2f}")
-    print(f"controller_energy_nj = {conversion_watts * conversion_ns:.4f}")
+    print(f"controller_energy_nj = {controller_nj:.4f}")
+    print(f"core_wake_charge_pc = {charges['wake_charge_pc']:.3f}")
+    print(f"core_settled_ua = {charges['settled_ua']:.4f}")
+    print(f"core_refill_pc = {charges['refill_pc']:.3f}")
+    print(f"core_releases = {releases}")
+    print(f"core_energy_nj = {core_nj:.4f}")
+    print(f"conversion_energy_nj = {controller_nj + core_nj:.4f}")
     print(f"flow_minutes = {minutes:.1f}")
     return 0
 

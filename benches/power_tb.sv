@@ -28,6 +28,8 @@ module power_tb;
     string window;
     real   celsius;
     real   began;
+    bit    dumping = 1'b0;
+    int    releases = 0;
 
     ll_ctrl dut (
         .clk(clk), .rst_n(rst_n), .start(start), .test_mode(test_mode), .strobe(strobe),
@@ -45,6 +47,11 @@ module power_tb;
             $sdf_annotate(sdf, dut);
 
     always #(CLK_NS / 2) clk = ~clk;
+
+    // releases of the core within the dumped window, for the core's refills
+    always @(posedge pchg_n)
+        if (dumping)
+            releases++;
 
     // +window=idle dumps the controller's nets for IDLE_NS between conversions, +window=conversion
     // from the clk edge that takes start to the one that raises done
@@ -72,6 +79,7 @@ module power_tb;
         if (window == "idle") begin
             $dumpfile("power.vcd");
             $dumpvars(0, power_tb.dut);
+            dumping = 1'b1;
             #(IDLE_NS);
             $display("window_ns = %.3f", IDLE_NS);
         end else begin
@@ -81,11 +89,13 @@ module power_tb;
             $dumpfile("power.vcd");
             $dumpvars(0, power_tb.dut);
             began = $realtime;
+            dumping = 1'b1;
             #(CLK_NS / 8) start = 1'b0;
             wait_done();
             $display("window_ns = %.3f", $realtime - began);
             $display("code = %0d", code);
         end
+        $display("releases = %0d", releases);
         $dumpflush;
         $display("end of test power");
         $finish;

@@ -242,13 +242,58 @@ the domains of a conversion:
 
 The routed controller draws 0.29 uW between conversions and 248 uW averaged over one conversion
 at tt, 27 C (471 us), which is 117 nJ (flow bench, C13, typical Liberty, activity from a gate-level
-run of the routed netlist with its typical delays). The core draws 3.24 uA over the same
-conversion (convert bench, C13, extracted), 1.82 nJ at 1.2 V with its wake-up included, so one
-conversion costs about 119 nJ in all; benches share no results, so the sum is taken here from the
-two runs. The conversion power misses its 100 uW row. A flip-flop whose clock runs at 250 MHz costs
-14 uW in the kit's typical Liberty and a kit clock gate 4 to 12 uW, and the synchronisers, the low
-bits of the count or the timer and the gates that see every clk edge during a discharge take most
-of it (see the open items).
+run of the routed netlist with its typical delays). The conversion power misses its 100 uW row. A
+flip-flop whose clock runs at 250 MHz costs 14 uW in the kit's typical Liberty and a kit clock gate
+4 to 12 uW, and the synchronisers, the low bits of the count or the timer and the gates that see
+every clk edge during a discharge take most of it (see the open items).
+
+The flow bench also prints the energy of the whole conversion and the core's part of it, at tt,
+27 C, with VDDA and VREF at 1.2 V. The core's part comes from a transient of the extracted layout
+of ll_core, driven through kit buffers without the controller (benches/core_energy.sp). The
+transient starts in power-down, lowers PD, precharges for 4096 clk and then releases SENSE. The
+charge drawn from VDDA and VREF over the wake and the first precharge is integrated, and the
+settled current, taken 5 to 15 us after the release, is applied to the rest of the conversion.
+Each release counted in the gate-level run adds a refill of SENSE. The refill is measured as a
+second precharge with SEL high after a partial discharge, which includes M1's current with its
+gate on VBIAS, and is scaled to a discharge that ends at VL. This bounds every refill from above.
+With SEL low the drop capacitor rises with SENSE, so only C_S and the wiring are recharged, and
+the 257 clk precharges of the repeats carry less of M1's current. The wake itself costs nothing
+extra. While VBN rises in the first 5 us after PD falls the core draws less than its settled
+current, so the wake and the first precharge take 49.9 pC against the 52.8 pC that the settled
+current would give.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14
+
+   * - Quantity (flow bench figure)
+     - Value
+     - Source
+   * - Controller energy (controller_energy_nj)
+     - 116.94 nJ
+     - routed netlist
+   * - Core charge over the wake and the first precharge (core_wake_charge_pc)
+     - 49.885 pC
+     - extracted
+   * - Settled core current (core_settled_ua)
+     - 3.2229 uA
+     - extracted
+   * - Refill bound for each release (core_refill_pc)
+     - 3.393 pC
+     - extracted
+   * - Releases in the conversion (core_releases)
+     - 2
+     - routed netlist with the core's model
+   * - Core energy (core_energy_nj)
+     - 1.8247 nJ
+     - extracted
+   * - Energy of one conversion (conversion_energy_nj)
+     - 118.76 nJ
+     - routed netlist and extracted
+
+The figures in the table come from hand run E1 (signoff sim flow, tt), whose conversion lasted
+470.62 us and whose controller figures round to those of C13 above. The refills add 8.1 pJ, 0.45%
+of the core's energy.
 
 Sensors that share VREF must be powered up and down together, or share it through less than
 100 Ohm: each draws 1.6 uA from VREF while on, and through the 10 kOhm line of the benches a
@@ -405,6 +450,9 @@ are:
      - ``.ci/run`` on a clean clone of commit 44027ea with an empty HOME
    * - I1
      - ``signoff sim signoff/lumen_leak.toml idle --corner tt,ff`` on the tree of commit 553763d
+   * - E1
+     - ``signoff sim signoff/lumen_leak.toml flow --corner tt`` by hand, on the tree of the commit
+       that added the core's energy to the flow bench
    * - RP1
      - ``make ripple`` on the tree of commit c78d1e2
    * - SP2

@@ -100,6 +100,7 @@ def test_missing_report_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setattr(flow, "run_flow", lambda work, log: None)
+    monkeypatch.setattr(flow, "core_charges", lambda folder: CORE_CHARGES)
     assert flow.main(["flow.py", "--work", str(tmp_path / "work")]) == 1
     captured = capsys.readouterr()
     assert "5_route_drc.rpt" in captured.err
@@ -131,3 +132,53 @@ def test_cell_area_from_the_statistics():
     assert flow.cell_area("   Chip area for module '\\ll_ctrl': 22506.724800\n") == pytest.approx(22506.7248)
     with pytest.raises(flow.Failed):
         flow.cell_area("   Chip area for module '\\other': 1.0\n")
+
+
+CORE_LOG = """No. of Data Rows : 1997
+wake_charge         =  4.98845e-11 from=  1.20000e-05 to=  2.83840e-05
+wake_charge_pc = 4.9884540000e+01
+settled_ua = 3.2228730000e+00
+settled_drift_na = 6.8000000000e-02
+refill_pc = 3.3931824805e+00
+Note: Simulation executed from .control section
+"""
+
+CORE_CHARGES = {"wake_charge_pc": 49.88454, "settled_ua": 3.222873, "refill_pc": 3.3931824805}
+
+
+def test_core_log_with_a_known_answer():
+    assert flow.core_figures(CORE_LOG) == pytest.approx(CORE_CHARGES)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    CORE_LOG.replace("settled_ua = 3.2228730000e+00\n", ""),
+    CORE_LOG.replace("refill_pc = 3.3931824805e+00", "refill_pc = nan"),
+    CORE_LOG + "refill_pc = 3.4\n",
+    "Error: measure  sense_end  find(AT) : out of interval\n" + CORE_LOG,
+    CORE_LOG + " meas tran sense_end find v(xcore.sense) at=1 failed!\n",
+])
+def test_failed_or_missing_core_figure_fails(log):
+    with pytest.raises(flow.Failed):
+        flow.core_figures(log)
+
+
+def test_core_energy_with_a_known_answer():
+    # 50 pC, then 3 uA over the 454.6 us after the first precharge, and two refills of 4 pC
+    charges = {"wake_charge_pc": 50.0, "settled_ua": 3.0, "refill_pc": 4.0}
+    assert flow.core_energy(charges, 471000.0, 2) == pytest.approx(1.2 * (50 + 3 * 454.616 + 8) * 1e-3)
+
+
+def test_core_outside_signoff_or_off_corner_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", *flow.CORE_CORNER):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(flow.Failed):
+        flow.check_core_corner()
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    for name, value in {"SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.2", "SIGNOFF_VREF": "1.2"}.items():
+        monkeypatch.setenv(name, value)
+    flow.check_core_corner()
+    monkeypatch.setenv("SIGNOFF_TEMP", "100")
+    with pytest.raises(flow.Failed):
+        flow.check_core_corner()

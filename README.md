@@ -65,6 +65,7 @@ the plan that are not met, are listed in `signoff/pending`.
 | S2 | `signoff sim signoff/lumen_leak.toml sweep` on the tree of commit 66b8e17 (extracted core, every corner and 30 mismatch samples), then `python3 benches/curvature.py` on its folders, which fitted the reading's constants |
 | C13 | `.ci/run` on a clean clone of commit 44027ea with an empty HOME (the power-down, the gated controller and the log2 encoder) |
 | I1 | `signoff sim signoff/lumen_leak.toml idle --corner tt,ff` on the tree of commit 553763d |
+| E1 | `signoff sim signoff/lumen_leak.toml flow --corner tt` by hand, on the tree of the commit that added the core's energy to the flow bench |
 | RP1 | `make ripple` on the tree of commit c78d1e2 |
 | SP2 | `make spread` at commit 905b637 |
 | XR2 | `make crossings` on the tree of commit 905b637, with sense_other and m1_ic run by hand after the target stopped on trip_pair's miss at ff_hot_low (doc/crossings.rst) |
@@ -128,7 +129,7 @@ Other figures:
 | Core area (ll_core.area_um2) | 11967 um2 (9445 um2 at commit 977086c, before the drop and sense capacitors grew) | layout, C9 |
 | Controller area | 22104 um2 of cells (C13); 39316 um2 in C9, with the log2 table and the 56-flip-flop line measurement | synthesis, C13 and C9 |
 | Core current in power-down at ff, 100 C | 260 nA, mostly M1's leakage from SENSE held at VDDA | extracted, I1 |
-| Energy of one conversion, tt, 27 C | controller 117 nJ (flow bench) and core 1.82 nJ (3.24 uA x 1.2 V x 0.47 ms, convert bench), taken together by hand | routed netlist and extracted, C13 |
+| Energy of one conversion, tt, 27 C | 118.76 nJ, of which the controller takes 116.94 nJ and the core 1.8247 nJ with its wake-up (flow bench) | routed netlist and extracted, E1 |
 | tB at 100 C | 581 ns tt, 2.78 us ss, 154 ns ff, 1.22 us sf, 307 ns fs (47 ns at ff at commit 977086c) | extracted, C9 |
 | The reading's constants | c0 = -778.3858 K, c1 = -2.276117, A_ref = 1589.278 K; one-point B0 = -81.80573 K, C = -868.686 K | extracted, S2 |
 | Calibration spread, 3 sigma, trimmed from 1 and from 16 conversions, tt | 0.50 C and 0.14 C | model (noise estimated from .noise), SP2 |
@@ -149,7 +150,8 @@ with its flow scripts under `FLOW_HOME`, Yosys, signoff and the IHP SG13G2 PDK u
     make rtl              # builds the controller for the ngspice benches
     make sweep            # reading table at the typical corner: trip times, lnR and trimmed error at 0 to 100 C
     make logic            # the controller's testbench around the model, every corner's parameters
-    make flow             # the controller through OpenROAD's flow, timed at the slow and fast corners
+    make flow             # the controller through OpenROAD's flow, timed at the slow and fast corners,
+                          # and the energy of one conversion with the extracted core
     make spread           # calibration spread of the trim from the model's shot noise (outside CI)
     make model-params     # refits tests/cases/model_params from the model bench at every corner
     make test             # unit tests, then signoff run on every configuration in signoff/, then signoff/pending
