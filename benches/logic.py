@@ -38,7 +38,8 @@ FINE = (99.0, 100.0, 0.01)
 FINE_FF = (99.5, 100.0, 0.01)
 FINE_SPLIT = 2
 TEST_MODE_TEMPS = "0,25,50,75,100"
-BAD_INPUTS = ("trip_lo_stuck", "trip_hi_stuck", "start_during", "reset_during", "strobe_in_normal_mode", "gates_swapped")
+BAD_INPUTS = ("trip_lo_stuck", "trip_hi_stuck", "trip_hi_pulses", "start_during", "reset_during", "strobe_in_normal_mode",
+              "gates_swapped")
 
 # calibration spread: parts, each trimmed from the first and from the mean of this many noisy conversions
 SPREAD_PARTS = 40

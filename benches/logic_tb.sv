@@ -384,6 +384,43 @@ module logic_tb;
         check(!overflowed && one_done() && abs(result - expected) <= 4.0, "trip_hi_stuck_code");
     endtask
 
+    int releases;
+
+    always @(posedge pchg_n) releases++;
+
+    // a trip_hi pulse just after the first release, and a dropout of trip_hi inside the second window;
+    // neither may end a discharge. The dropout costs about four of some 1,000 counts (3 LSB), while an
+    // early end would move the code by hundreds
+    task automatic trip_hi_pulses();
+        int result, clean;
+        int clean_releases;
+        bit overflowed;
+        longint clocks, clean_clocks;
+        real began;
+        power_up();
+        releases = 0;
+        reference(30.0, clean, clean_clocks);
+        clean_releases = releases;
+        releases = 0;
+        begin_conversion(30.0);
+        began = $realtime;
+        fork : glitching
+            begin
+                wait (dut.phase == dut.DIS0 && pchg_n);
+                #20.0 force trip_hi = 1'b1;
+                #6.0 release trip_hi;
+                wait (dut.phase == dut.DIS1 && trip_hi && pchg_n);
+                #100.0 force trip_hi = 1'b0;
+                #12.0 release trip_hi;
+            end
+        join_none
+        finish_conversion(began, result, overflowed, clocks);
+        disable glitching;
+        release trip_hi;
+        $display("trip_hi_pulses code=%0d clean=%0d releases=%0d clean_releases=%0d", result, clean, releases, clean_releases);
+        check(one_done() && !overflowed && releases == clean_releases && abs(result - clean) <= 8, "trip_hi_pulses_ignored");
+    endtask
+
     task automatic start_during();
         int result, clean;
         bit overflowed;
@@ -519,6 +556,7 @@ module logic_tb;
         else if (test_name == "trip_lo_stuck") trip_lo_stuck();
         else if (test_name == "trip_hi_stuck") trip_hi_stuck();
         else if (test_name == "start_during") start_during();
+        else if (test_name == "trip_hi_pulses") trip_hi_pulses();
         else if (test_name == "reset_during") reset_during();
         else if (test_name == "strobe_in_normal_mode") strobe_in_normal_mode();
         else if (test_name == "gates_swapped") gates_swapped();

@@ -67,10 +67,12 @@ module ll_ctrl (
     logic                          sequence_enable;
     logic                          idle;
     logic                          released;
-    logic                          window_sync;
+    logic [1:0]                    window_sync;
     logic                          lower_sync;
     logic                          opened;
     logic                          window_open;
+    logic                          closing;
+    logic                          confirming;
     logic [COUNT_BITS-1:0]         count;
     logic [COUNT_BITS-1:0]         timer;
     logic [4:0]                    exponent;
@@ -150,21 +152,20 @@ module ll_ctrl (
 
     // synchroniser
     // the count runs on the window, trip_hi and not trip_lo, in which each trip changes one input
-    // of the and, so it cannot glitch. window_sync is the only flip-flop that samples it at the full
-    // rate; the latches of the count, timer and sequence gates take its output a period later and
-    // form the second stage, which leaves it nearly a whole period to settle
+    // of the and, so it cannot glitch. Its two flip-flops are the only ones clocked at the full rate
+    // for the whole of a conversion, so they take the root clock without a gate
     assign window = trip_hi & ~trip_lo;
 
     always_ff @(posedge root_clock or negedge reset_n)
         if (!reset_n)
-            window_sync <= 1'b0;
+            window_sync <= 2'b00;
         else
-            window_sync <= released && window;
+            window_sync <= {released && window_sync[0], released && window};
 
     // phase conditions
     assign discharging   = phase[1] & phase[0];
     assign precharging   = !phase[1] & phase[0];
-    assign counting      = discharging && released && window_sync && !count_full;
+    assign counting      = discharging && released && window_sync[1] && !count_full;
     // in test mode the second discharge counts in the timer, which is idle there, so the first count
     // stays in the count for the shift-out
     assign second_in_timer = test_mode && phase[2];
@@ -173,10 +174,14 @@ module ll_ctrl (
     // clocked three gates from the root and reach the gates' enables late
     assign count_full    = second_in_timer ? &timer[COUNT_BITS-1:COUNT_BITS-3] : &count[COUNT_BITS-1:COUNT_BITS-3];
     assign timer_full    = timer[TIMEOUT_BIT];
-    // a discharge ends when its window closes; a tester may strobe only after the lower trip, so
-    // test mode ends it on trip_lo
-    assign window_open   = discharging && released && window_sync && !opened;
-    assign discharge_end = discharging && released && (test_mode ? lower_sync : opened && !window_sync);
+    // end of a discharge
+    // trip_lo is read only when the synchronised window closes, by which time it has stood for two
+    // clk; a window that closed with trip_lo low (a pulse on trip_hi) is taken as not yet open, and
+    // the count goes on when it opens again. A tester may strobe only after the lower trip, so test
+    // mode reads trip_lo on every strobe
+    assign window_open   = discharging && released && window_sync[1] && !opened;
+    assign closing       = discharging && released && opened && !window_sync[1] && !confirming && !test_mode;
+    assign discharge_end = discharging && released && lower_sync && (confirming || test_mode);
     // an octave of repeats is complete when discharges holds 2^octaves - 1
     assign octave_full   = discharges == 7'((8'd1 << octaves) - 8'd1);
     assign last_repeat   = test_mode || (octave_full
@@ -221,7 +226,8 @@ module ll_ctrl (
     // precharge and recharge timers and each discharge
     assign sequence_enable = test_mode
                              || (idle && (start || done))
-                             || measuring || precharge_end || weighing || recharge_end || window_open || discharge_end || timed_out
+                             || measuring || precharge_end || weighing || recharge_end || window_open || closing || confirming
+                             || timed_out
                              || encoding || (phase == ENCODE && encode_step == ENCODED);
 
     // sequence, repeats and line measurement
@@ -234,6 +240,7 @@ module ll_ctrl (
             done        <= 1'b0;
             released    <= 1'b0;
             opened      <= 1'b0;
+            confirming  <= 1'b0;
             lower_sync  <= 1'b0;
             octaves     <= '0;
             discharges  <= '0;
@@ -257,8 +264,10 @@ module ll_ctrl (
             else if (discharge_end)
                 released <= 1'b0;
 
-            opened     <= (phase_next == DIS0 || phase_next == DIS1) && released && !discharge_end && (opened || window_open);
-            lower_sync <= test_mode && released && trip_lo;
+            opened     <= (phase_next == DIS0 || phase_next == DIS1) && released && !discharge_end
+                          && !(confirming && !lower_sync) && (opened || window_open);
+            confirming <= closing;
+            lower_sync <= (test_mode ? released : closing) && trip_lo;
 
             discharges <= discharges_next;
             if (idle || precharge_end)
