@@ -118,10 +118,12 @@ Normal operation
 ----------------
 
 With test_mode low the controller runs from clk. A conversion has the phases below. Each
-discharge phase releases SENSE, counts the clk periods in which the synchronised TRIP_HI is high
-and the synchronised TRIP_LO is low, and ends its discharge on the synchronised TRIP_LO. Both trip
-inputs pass through two-flip-flop synchronisers of equal latency, so the count equals the time
-from VH to VL in clock periods within one count.
+discharge phase releases SENSE and counts the clk periods in which the window (TRIP_HI high and
+TRIP_LO low) is open. The window passes a two-flip-flop synchroniser, so the count equals the
+time from VH to VL in clock periods within one count. The discharge ends when the synchronised
+window closes and TRIP_LO, read on the next clk, is high. A window that closes with TRIP_LO low (a
+pulse or a dropout on TRIP_HI) is taken as not yet open, and the count goes on when it opens
+again.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +154,7 @@ from VH to VL in clock periods within one count.
    * - ENCODE
      - 0
      - 0
-     - at most 181 clk; the DIS1 count is encoded and code is written
+     - at most 335 clk; the DIS1 count is encoded and code is written
    * - IDLE
      - 0
      - 0
@@ -171,18 +173,20 @@ line and the tap selected by the line's own multiplexer is sampled by one flip-f
 later. Six such trials, eight clk apart so that the line is empty before each, find by successive
 approximation P, the number of taps in one clock period (28 at tt, 17 at ss, 44 at ff from the
 kit's Liberty delays). The k-th discharge of a phase leaves from tap floor(bitreverse6(k) P/64),
-so every power-of-two run of repeats is spread evenly over one clock period; the tap of a repeat
-is set halfway through its precharge. Only the release edge is delayed; a precharge starts on
-the clk edge.
+so every power-of-two run of repeats is spread evenly over one clock period. The tap of a repeat
+is formed by shift and add in six clk from the middle of its precharge, while the line is empty.
+Only the release edge is delayed; a precharge starts on the clk edge.
 
 Encoding. At the end of a phase the count N is encoded as 512 e + f - 512 r, where e is the
 position of N's leading one, 2^r is the number of discharges and f = round(512 log2(x)) for the
 16 bits x of N from its leading one, read as a number in [1, 2). f is found by repeated squaring
-(ll_log2): x is squared by a shift-and-add over 13 clk, and each square at or above 2 gives a
-fractional bit of one and is halved. Eleven bits are formed and the result rounded to nine, in
-155 clk. The code of a phase is within 0.72 LSB (1/512 octave) of 512 log2 of its count for every
-count over all octaves (encoder bench, C13). code is the first phase's value less the second's. A
-negative difference, which no working core gives, is written as 0.
+(ll_log2): x is squared by a shift-and-add over 13 steps of two clk each, and each square at or
+above 2 gives a fractional bit of one and is halved. Eleven bits are formed and the result rounded
+to nine, in 309 clk. The count is normalised in place before it is encoded, so the first phase's
+count is encoded during PRE1 and the count is cleared at the end of PRE1. The code of a phase is
+within 0.72 LSB (1/512 octave) of 512 log2 of its count for every count over all octaves (encoder
+bench, N1). code is the first phase's value less the second's. A negative difference, which no
+working core gives, is written as 0.
 
 Overflow. A discharge phase whose count reaches 7 x 2^20 (29.4 ms), or a discharge whose time
 outside the window, precharge included, reaches 2^22 clk (16.8 ms), sets overflow and ends the
@@ -218,8 +222,8 @@ almost all of it M1's own leakage from SENSE, which the precharge switch holds a
 The controller's clock is held between conversions. clk passes an or gate that holds it high
 unless start, busy or done is high, and strobe one that holds it high outside test mode; an and
 gate joins the two. Nothing after clk's or gate toggles between conversions, because a kit clock
-gate whose clock runs costs 4 uW by itself. Behind the join, kit clock gates (sg13g2_lgcp_1) make
-the domains of a conversion:
+gate whose clock runs costs 4 uW by itself. During a conversion the joined clock reaches the
+window synchroniser directly, and kit clock gates (sg13g2_lgcp_1) make the other domains:
 
 .. list-table::
    :header-rows: 1
@@ -227,40 +231,33 @@ the domains of a conversion:
 
    * - Domain
      - Clocked
-   * - synchronisers
-     - from each release to the end of its discharge (two stages each for the window, TRIP_HI and
-       not TRIP_LO, and for TRIP_LO)
+   * - window synchroniser
+     - every clk of a conversion, without a gate (two flip-flops)
    * - count
      - while the synchronised window is open; bits 1 to 5 each through their own gate on a carry,
-       bits 6 to 22 on the carry out of the low six
+       bits 6 to 13 on the carry out of the low six, bits 14 to 22 on the carry out of bits 6 to 13
    * - timer
      - through precharges, recharges and each discharge until its window opens, built as the count
    * - sequence
-     - only on the edges where the phase logic changes (start, a timer end, a discharge end, the
-       line measurement, encoding); the held count, the code and the encoder have gates of their
-       own beside it
+     - only on the edges where the phase logic changes (start, a timer end, a window opening or
+       closing, the line measurement, the dither's six steps, encoding); the encoder and the code
+       register share its gate
 
-The routed controller draws 0.29 uW between conversions and 248 uW averaged over one conversion
-at tt, 27 C (471 us), which is 117 nJ (flow bench, C13, typical Liberty, activity from a gate-level
-run of the routed netlist with its typical delays). The conversion power misses its 100 uW row. A
-flip-flop whose clock runs at 250 MHz costs 14 uW in the kit's typical Liberty and a kit clock gate
-4 to 12 uW, and the synchronisers, the low bits of the count or the timer and the gates that see
-every clk edge during a discharge take most of it (see the open items).
+The routed controller draws 0.26 uW between conversions and 198 uW averaged over one conversion
+at tt, 27 C (471 us), which is 93.3 nJ (flow bench, F2, typical Liberty, activity from a
+gate-level run of the routed netlist with its typical delays). Of the 198 uW the count takes
+61 uW, the timer 44 uW, the window synchroniser 30 uW and the gates that hold and join the clocks
+21 uW. The conversion power misses its 100 uW row, because a counter stage whose clock runs at
+250 MHz costs about 25 uW in the kit's typical Liberty and a kit clock gate 4 to 12 uW (see the
+open items).
 
-The flow bench also prints the energy of the whole conversion and the core's part of it, at tt,
-27 C, with VDDA and VREF at 1.2 V. The core's part comes from a transient of the extracted layout
-of ll_core, driven through kit buffers without the controller (benches/core_energy.sp). The
-transient starts in power-down, lowers PD, precharges for 4096 clk and then releases SENSE. The
-charge drawn from VDDA and VREF over the wake and the first precharge is integrated, and the
-settled current, taken 5 to 15 us after the release, is applied to the rest of the conversion.
-Each release counted in the gate-level run adds a refill of SENSE. The refill is measured as a
-second precharge with SEL high after a partial discharge, which includes M1's current with its
-gate on VBIAS, and is scaled to a discharge that ends at VL. This bounds every refill from above.
-With SEL low the drop capacitor rises with SENSE, so only C_S and the wiring are recharged, and
-the 257 clk precharges of the repeats carry less of M1's current. The wake itself costs nothing
-extra. While VBN rises in the first 5 us after PD falls the core draws less than its settled
-current, so the wake and the first precharge take 49.9 pC against the 52.8 pC that the settled
-current would give.
+The flow bench also prints the energy of one conversion at tt, 27 C and 1.2 V, core and
+controller together. The core's part comes from a transient of the extracted core driven through
+kit buffers (benches/core_energy.sp). The charge over the wake and the first precharge is
+integrated, the settled current 5 to 15 us after the release is applied to the rest of the
+conversion, and each release adds an upper bound of its refill, measured on a second precharge
+with SEL high. The wake costs nothing extra, because the core draws less than its settled current
+while VBN rises.
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +267,7 @@ current would give.
      - Value
      - Source
    * - Controller energy (controller_energy_nj)
-     - 116.94 nJ
+     - 93.29 nJ
      - routed netlist
    * - Core charge over the wake and the first precharge (core_wake_charge_pc)
      - 49.885 pC
@@ -285,15 +282,13 @@ current would give.
      - 2
      - routed netlist with the core's model
    * - Core energy (core_energy_nj)
-     - 1.8247 nJ
+     - 1.8271 nJ
      - extracted
    * - Energy of one conversion (conversion_energy_nj)
-     - 118.76 nJ
+     - 95.12 nJ
      - routed netlist and extracted
 
-The figures in the table come from hand run E1 (signoff sim flow, tt), whose conversion lasted
-470.62 us and whose controller figures round to those of C13 above. The refills add 8.1 pJ, 0.45%
-of the core's energy.
+The figures come from hand run F2 (signoff sim flow, tt).
 
 Sensors that share VREF must be powered up and down together, or share it through less than
 100 Ohm: each draws 1.6 uA from VREF while on, and through the 10 kOhm line of the benches a
@@ -304,17 +299,18 @@ Test mode
 
 With test_mode high the whole controller is clocked by strobe. Each phase advances on a strobe
 edge: PRE0 and PRE1 last one strobe period, a discharge phase ends on the first strobe edge after
-the synchronised TRIP_LO, and each discharge phase holds a single discharge. SEL follows test_sel
+a strobe edge has taken TRIP_LO high, and each discharge phase holds a single discharge. SEL follows test_sel
 directly, so the tester sets the gate level and must change it only during a precharge. The strobe
 period during a precharge must be long enough for VBIAS to settle (16.4 us in every bench).
 trip_raw shows the timed pulse, TRIP_HI and not TRIP_LO gated with PCHG_N, exactly once for each
 discharge. The release delay line is bypassed.
 
-The controller counts the strobe edges at which the synchronised TRIP_HI is high and TRIP_LO low,
-23 bits for each discharge. When the second discharge ends, sdo shows bit 22 of count0, and each
-strobe edge in IDLE shifts the register by one. The tester reads 46 bits: count0 then countB,
-most significant bit first. A count that reaches 2^23 - 1 stops there and sets overflow, without
-ending the phase.
+The controller counts the strobe edges at which the synchronised window is open, 23 bits for each
+discharge. count0 stays in the count register and countB is counted in the timer, which test mode
+does not otherwise use. When the second discharge ends, sdo shows bit 22 of count0, and each strobe
+edge in IDLE shifts the two registers by one, the timer into the count. The tester reads 46 bits:
+count0 then countB, most significant bit first. A count that reaches 7 x 2^20 stops there and sets
+overflow, without ending the phase.
 
 Trim
 ----
@@ -450,9 +446,14 @@ are:
      - ``.ci/run`` on a clean clone of commit 44027ea with an empty HOME
    * - I1
      - ``signoff sim signoff/lumen_leak.toml idle --corner tt,ff`` on the tree of commit 553763d
-   * - E1
-     - ``signoff sim signoff/lumen_leak.toml flow --corner tt`` by hand, on the tree of the commit
-       that added the core's energy to the flow bench
+   * - F2
+     - ``signoff sim signoff/lumen_leak.toml flow --corner tt`` (``make flow``) on the tree of
+       commit f6840f8
+   * - L1
+     - ``python3 benches/logic.py`` on the tree of commit f6840f8
+   * - N1
+     - ``python3 benches/logic.py --encoder`` on the tree of commit baaff87, whose encoder is that
+       of f6840f8
    * - RP1
      - ``make ripple`` on the tree of commit c78d1e2
    * - SP2
@@ -493,7 +494,7 @@ are:
      - within 1.0 C
      - 0.56 C at ff
      - model
-     - C13
+     - L1
    * - Trimmed error under mismatch, mean and 3 sigma, 30 samples, tt, 1.08 V, at 0, 50, 75, 100 C
      - within 2.5 C
      - -0.46 to 0.27 C, -0.39 to 0.19 C, -0.36 to 0.07 C, -0.02 to 0.47 C
@@ -581,29 +582,29 @@ are:
      - C9
    * - Failed checks of the controller's testbench (logic_bench)
      - 0
-     - 0 of 1999
+     - 0 of 2003
      - model and RTL
-     - C13
+     - L1
    * - Raw counts against the trip_raw pulse widths (raw_counts)
      - at most 1 count
      - 0.77 count
      - model and RTL
-     - C13
+     - L1
    * - Controller outputs unknown after reset, Icarus (logic_reset)
      - 0
      - 0
      - RTL
-     - C13
+     - L1
    * - Setup and hold slack of the routed controller, slow and fast, 5% derate
      - at least 0
-     - 0.063 ns (setup, slow), 0.032 ns (hold, fast)
+     - 0.174 ns (setup, slow), 0.048 ns (hold, fast)
      - routed netlist
-     - C13
+     - F2
    * - Routing and antenna violations of the routed controller
      - 0
      - 0
      - routed layout
-     - C13
+     - F2
    * - Calibration spread, 3 sigma of the error after trim over 0 to 100 C, tt, trimmed from 1 conversion and from the mean of 16
      - (none)
      - 0.50 C and 0.14 C
@@ -641,9 +642,10 @@ are:
      - C9
    * - Area of the controller's cells (controller_area)
      - at most 13000 um2
-     - 22104 um2 (missed; 39316 um2 in C9, with the log2 table)
+     - 19939 um2 (missed; 22104 um2 in C13 with a held copy of the first count, 39316 um2 in C9
+       with the log2 table)
      - synthesis
-     - C13
+     - F2
 
 Noise. ngspice's devices are silent in a transient, so every noise figure here is an estimate: the
 model's shot noise is sized from .noise runs of M1 and SENSE at each gate level at each corner,
@@ -706,5 +708,5 @@ The list ``signoff/pending`` holds every figure not met. For the user of the mac
 - tB at ff, 100 C is 154 ns, below the plan's 0.2 us, so that the slowest mismatch sample at ss,
   0 C still converts within 24 ms.
 - The one-point trim at 50 C (error_one_point, a stretch row) misses its 3 C at ff (3.53 C).
-- The controller draws 248 uW averaged over a conversion against a 100 uW budget, and has
-  22,104 um2 of cells against a 13,000 um2 target. Between conversions it draws 0.29 uW.
+- The controller draws 198 uW averaged over a conversion against a 100 uW budget, and has
+  19,939 um2 of cells against a 13,000 um2 target (F2). Between conversions it draws 0.26 uW.

@@ -559,3 +559,108 @@ the reviewer's arithmetic; the others come from small ngspice and OpenSTA runs o
      - The wake bench drives the core's PD from a kit buffer with the controller's timing, and
        the logic bench checks that pd falls a whole precharge before the first release.
      - wake bench (wake_shift row), logic bench (power_down checks).
+
+Review of the shared registers and the window synchroniser
+----------------------------------------------------------
+
+A fresh reviewer had the specification, the plan, the earlier change and a description of this
+one: a single window flip-flop whose output the clock gates' latches sample, a discharge that ends
+when the window closes (TRIP_LO read only in test mode), the first count normalised in place with
+no held register, the second test-mode count kept in the timer, the dither's tap by shift and add,
+a squarer that steps every second clk, and the count and timer in three gated groups. The
+reviewer reasoned and calculated and ran nothing. The figures marked as estimates rest on values
+the reviewer assumed. In the last column, "built" means the case was read against the RTL and the
+built design already behaves as the fix asks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - One flip-flop whose output several latches and sequence flip-flops sample leaves about 3 ns
+       to settle. With an assumed time constant of 60 ps, 1e6 window edges a second and 5e7
+       sensors, the fleet's MTBF is about 130 years, and 2 days at 75 ps (estimate). A late
+       resolution can also clock the upper count bits without bit 0 (64 counts).
+     - serious
+     - Two root-clocked flip-flops again, whose second stage alone feeds the logic (198 uW against
+       183 uW with one). The kit flip-flop's time constant was not characterised.
+     - No bench; flow bench F2 for the cost.
+   * - X2
+     - A TRIP_HI pulse at a release, or a dropout inside a window, ends the discharge with a few
+       counts, and the phase repeats or encodes a near-empty count.
+     - serious
+     - The sequence reads TRIP_LO on the clk after the synchronised window closes, when it has
+       stood for two clk. A window that closed with TRIP_LO low is taken as not yet open.
+     - logic bench, trip_hi_pulses (4 releases against 2 before the fix, 2 after).
+   * - X3
+     - The normal-mode end of a discharge is never run on transistors, which run test mode only.
+     - minor
+     - Both modes now end a discharge on TRIP_LO read high. The transistor benches still run test
+       mode only.
+     - trip_raw_pulses row (one pulse a discharge, extracted); no transistor run in normal mode.
+   * - X4
+     - If the timer restarted on every start, a start held high would restart PRE0 for good.
+     - minor
+     - Built: the timer restarts only on start in IDLE, and start during a conversion is ignored.
+     - logic bench, start_during (a start in every phase).
+   * - X5
+     - In test mode a timer restart at the end of DIS1 would erase the second raw count.
+     - serious
+     - Built: in test mode the timer restarts only on start, the count is off in DIS1, and both are
+       cleared on start.
+     - logic bench, raw_counts (unequal widths at five temperatures).
+   * - X6
+     - The test-mode timing is not fully stated: which strobe puts bit 45 on sdo, the sdo delay,
+       and what a fast strobe through PRE1 does.
+     - minor
+     - The datasheet gives the precharge's strobe period (at least 16.4 us) and the shift order.
+       TRIP_LO's flip-flop is cleared in PRE1, so DIS1 cannot end on a stale reading. sdo is
+       timed by the constraints at a 20 ns strobe.
+     - flow bench (strobe paths); logic bench test_mode.
+   * - X7
+     - A dead detector could leave the count wrapping or normalisation without an end.
+     - minor
+     - Built: the count's top three bits end the phase at 7 x 2^20, a time-out skips encoding, and
+       normalisation stops at exponent 0.
+     - logic bench, trip_lo_stuck and trip_hi_stuck.
+   * - X8
+     - Without the held register, code could show the first code during a conversion.
+     - minor
+     - Built: the first code keeps its own 16-bit register, and code is written only at the end.
+     - logic bench, strobe_in_idle (code unchanged between conversions).
+   * - X9
+     - A squarer step phase left over from the last encoding could take the adder one clk after
+       its operands loaded, wrong at slow only.
+     - minor
+     - Built: the step phase is cleared whenever the squarer is idle, the first step comes two clk
+       after the load, and the two-cycle exception runs from and to the squarer's own registers
+       with hold at one. The load from the count stays a single-cycle path.
+     - encoder bench; flow bench slacks. No gate-level run at the slow corner.
+   * - X10
+     - If the dither's steps were not sequence events, or k did not restart each phase, the
+       repeats would share a release phase.
+     - minor
+     - Built: the six steps are sequence events, the repeat number restarts at each phase, and the
+       tap is cleared at each phase's end.
+     - logic bench, quant_step_c_ff with and without the dither.
+   * - X11
+     - The shift through the gated groups races hold at ff between neighbouring levels.
+     - minor
+     - Clocks are propagated through the gates in the routed timing, and the flow repairs hold.
+     - flow bench, hold slack at fast.
+   * - X12
+     - A flip-flop without reset could leave sdo or an enable unknown after reset.
+     - minor
+     - Built: every flip-flop has an asynchronous reset, and sdo is gated with test_mode.
+     - logic bench, reset and reset_during.
+   * - X13
+     - The power figure's activity source and the phase lengths are not stated in one place.
+     - minor
+     - The flow bench takes activity from a gate-level run; the datasheet's phase table gives the
+       lengths once.
+     - flow bench.

@@ -356,3 +356,36 @@ A keyword as an instance name
 
 The first clock gate named its kit cell instance ``cell``, a keyword of SystemVerilog that the
 flow's slang front end refused while Icarus accepted it. It is now ``kit_gate``.
+
+Timer restart through the repeat test
+-------------------------------------
+
+The runs flowA to flowD in this note and the next are runs of ``python3 benches/flow.py`` on the
+working tree after commit 26afc62, while the held register was taken out; their folders were not
+kept. The timer restarted on any change of the next phase, which passes the repeat test (an
+incrementer of the discharge number and a compare with 2^octaves), and the end of a discharge
+had grown a multiplexer for test mode. The path leaves a flip-flop of the sequence, one gate deep,
+and ends at the timer's gate, whose latch closes at the root edge. Setup missed by 1.7 ns at slow,
+and the flow's repair strung some 30 buffers on one net of the incrementer (flowA). The timer now
+restarts on start, on the end of each precharge and on the end of each discharge, and the repeat
+test compares the discharge number with 2^octaves - 1 directly.
+
+Incrementer and squarer at the slow corner
+------------------------------------------
+
+The count's 17 upper bits gained a shift input for the normalisation in place, and their ripple
+incrementer then missed setup before the clock stage by 0.55 ns at slow, as did the squarer's
+14-bit adder. The repair again strung chains of 25 to 30 buffers, which after routing left setup
+at -0.88 and -0.74 ns (flowB, flowC). The squarer now takes a step every second clk and is timed
+as a two-cycle path, and the count and the timer keep their upper bits in two gated groups of 8
+and 9 bits (flowD, 0.18 ns).
+
+A single window flip-flop
+-------------------------
+
+The window was taken by one flip-flop whose output the clock gates' latches and the sequence's
+flip-flops sampled a period later, and the discharge ended when the synchronised window closed.
+The review (X1, X2) found that this leaves the MTBF to an uncharacterised time constant, and that
+a TRIP_HI pulse at a release ends the discharge with a few counts. The window has two root-clocked
+flip-flops again, and TRIP_LO is read on the clk after the window closes; trip_hi_pulses in the
+logic bench makes four releases of the conversion where two are due without that reading.

@@ -65,7 +65,9 @@ the plan that are not met, are listed in `signoff/pending`.
 | S2 | `signoff sim signoff/lumen_leak.toml sweep` on the tree of commit 66b8e17 (extracted core, every corner and 30 mismatch samples), then `python3 benches/curvature.py` on its folders, which fitted the reading's constants |
 | C13 | `.ci/run` on a clean clone of commit 44027ea with an empty HOME (the power-down, the gated controller and the log2 encoder) |
 | I1 | `signoff sim signoff/lumen_leak.toml idle --corner tt,ff` on the tree of commit 553763d |
-| E1 | `signoff sim signoff/lumen_leak.toml flow --corner tt` by hand, on the tree of the commit that added the core's energy to the flow bench |
+| F2 | `make flow` (`signoff sim signoff/lumen_leak.toml flow --corner tt`) on the tree of commit f6840f8 |
+| L1 | `python3 benches/logic.py` on the tree of commit f6840f8 |
+| N1 | `python3 benches/logic.py --encoder` on the tree of commit baaff87, whose encoder is that of f6840f8 |
 | RP1 | `make ripple` on the tree of commit c78d1e2 |
 | SP2 | `make spread` at commit 905b637 |
 | XR2 | `make crossings` on the tree of commit 905b637, with sense_other and m1_ic run by hand after the target stopped on trip_pair's miss at ff_hot_low (doc/crossings.rst) |
@@ -91,21 +93,21 @@ the limit.
 | Slowest of 30 mismatch samples, ss, 0 C (mismatch_finishing) | at most 30 ms | 23.9 ms | 20% | extracted |
 | Analog supply current, tt, 27 C (supply_current) | at most 4 uA | 3.24 uA | 19% | extracted |
 | Model against transistors (model_agreement) | within 0.5 C | 0.025 tt, 0.015 ss, 0.088 ff, 0.015 sf, 0.037 fs C | 82% | model and extracted |
-| Failed checks of the controller's testbench (logic_bench), C13 | 0 | 0 of 1999 | met | model and RTL |
-| Raw counts against the pulse widths (raw_counts), C13 | at most 1 count | 0.77 | 23% | model and RTL |
-| Outputs unknown after reset in Icarus (logic_reset), C13 | 0 | 0 | met | RTL |
-| Setup slack, slow and fast, 5% derate (flow_setup), C13 | at least 0 | 0.063 ns (slow) | 0.063 ns | routed netlist |
-| Hold slack, slow and fast, 5% derate (flow_hold), C13 | at least 0 | 0.032 ns (fast) | 0.032 ns | routed netlist |
-| Routing and antenna violations (flow_violations), C13 | 0 | 0 | met | routed layout |
+| Failed checks of the controller's testbench (logic_bench), L1 | 0 | 0 of 2003 | met | model and RTL |
+| Raw counts against the pulse widths (raw_counts), L1 | at most 1 count | 0.77 | 23% | model and RTL |
+| Outputs unknown after reset in Icarus (logic_reset), L1 | 0 | 0 | met | RTL |
+| Setup slack, slow and fast, 5% derate (flow_setup), F2 | at least 0 | 0.174 ns (slow) | 0.174 ns | routed netlist |
+| Hold slack, slow and fast, 5% derate (flow_hold), F2 | at least 0 | 0.048 ns (fast) | 0.048 ns | routed netlist |
+| Routing and antenna violations (flow_violations), F2 | 0 | 0 | met | routed layout |
 | Stretch: error after a one-point trim at 50 C (error_one_point) | within 3 C | 3.53 C at ff (missed); 0.11 C at tt | -18% | extracted |
 | Stretch: quantisation step at 100 C, tt (quantisation), C13 | at most 0.5 C | 0.33 C (0.49 C in C9 with the log2 table) | 35% | model |
 
-The project's own rows, from C9 unless a row names C13:
+The project's own rows, from C9 unless a row names another run:
 
 | Row | Limit | Figure | Margin |
 |---|---|---|---|
 | Error after trim, the design target (error_margin), extracted | at most 1.0 C | 0.47 C at ff | 53% |
-| The same through the controller's code, 1 C steps (error_margin_code), model, C13 | at most 1.0 C | 0.56 C at ff | 44% |
+| The same through the controller's code, 1 C steps (error_margin_code), model, L1 | at most 1.0 C | 0.56 C at ff | 44% |
 | Detectors' share of the ratio error on the real discharge (detector_error), extracted | at most 0.3% | 1.81% at ff (missed); 0.50% at best | -503% |
 | VBIAS excursion in the second window (vbias_excursion), extracted | at most 20 uV | 362 uV at ff (missed); 29 uV at best | -1710% |
 | Largest coupling from a trip output to a level net or SENSE (trip_coupling), extracted | at most 0.1 fF | 0.018 fF | 82% |
@@ -117,19 +119,19 @@ The project's own rows, from C9 unless a row names C13:
 | Detector window change between the two slopes on ramps (detector_window), schematic | at most 0.3% | 0.295% at ff | 2% |
 | Core current in power-down, tt, 27 C (idle_current), extracted, C13 | at most 10 nA | 3.2 nA | 68% |
 | First reading after power-down against a settled one (wake_shift), extracted, C13 | at most 0.1 C | 2e-5 C at ss, 0.0013 C at ff | 99% |
-| Log code against 512 log2 of the count (log_encoding), RTL, C13 | at most 1 LSB | 0.72 LSB | 28% |
-| Controller power between conversions (controller_idle_power), routed netlist, C13 | at most 1 uW | 0.29 uW | 71% |
-| Controller power over a conversion, tt, 27 C (controller_power), routed netlist, C13 | at most 100 uW | 248 uW (missed) | -148% |
-| Controller area (controller_area), synthesis, C13 | at most 13000 um2 | 22104 um2 (missed) | -70% |
+| Log code against 512 log2 of the count (log_encoding), RTL, N1 | at most 1 LSB | 0.72 LSB | 28% |
+| Controller power between conversions (controller_idle_power), routed netlist, F2 | at most 1 uW | 0.26 uW | 74% |
+| Controller power over a conversion, tt, 27 C (controller_power), routed netlist, F2 | at most 100 uW | 198 uW (missed; 248 uW in C13) | -98% |
+| Controller area (controller_area), synthesis, F2 | at most 13000 um2 | 19939 um2 (missed; 22104 um2 in C13) | -53% |
 
 Other figures:
 
 | Quantity | Figure | Source, run |
 |---|---|---|
 | Core area (ll_core.area_um2) | 11967 um2 (9445 um2 at commit 977086c, before the drop and sense capacitors grew) | layout, C9 |
-| Controller area | 22104 um2 of cells (C13); 39316 um2 in C9, with the log2 table and the 56-flip-flop line measurement | synthesis, C13 and C9 |
+| Controller area | 19939 um2 of cells (F2); 22104 um2 in C13, with a held copy of the first count and a parallel dither product; 39316 um2 in C9, with the log2 table and the 56-flip-flop line measurement | synthesis, F2, C13 and C9 |
 | Core current in power-down at ff, 100 C | 260 nA, mostly M1's leakage from SENSE held at VDDA | extracted, I1 |
-| Energy of one conversion, tt, 27 C | 118.76 nJ, of which the controller takes 116.94 nJ and the core 1.8247 nJ with its wake-up (flow bench) | routed netlist and extracted, E1 |
+| Energy of one conversion, tt, 27 C | 95.12 nJ, of which the controller takes 93.29 nJ and the core 1.827 nJ with its wake-up (flow bench) | routed netlist and extracted, F2 |
 | tB at 100 C | 581 ns tt, 2.78 us ss, 154 ns ff, 1.22 us sf, 307 ns fs (47 ns at ff at commit 977086c) | extracted, C9 |
 | The reading's constants | c0 = -778.3858 K, c1 = -2.276117, A_ref = 1589.278 K; one-point B0 = -81.80573 K, C = -868.686 K | extracted, S2 |
 | Calibration spread, 3 sigma, trimmed from 1 and from 16 conversions, tt | 0.50 C and 0.14 C | model (noise estimated from .noise), SP2 |
@@ -151,7 +153,8 @@ with its flow scripts under `FLOW_HOME`, Yosys, signoff and the IHP SG13G2 PDK u
     make sweep            # reading table at the typical corner: trip times, lnR and trimmed error at 0 to 100 C
     make logic            # the controller's testbench around the model, every corner's parameters
     make flow             # the controller through OpenROAD's flow, timed at the slow and fast corners,
-                          # and the energy of one conversion with the extracted core
+                          # and the energy of one conversion with the extracted core; signoff sim ends
+                          # with an error while one of the bench's rows is missed
     make spread           # calibration spread of the trim from the model's shot noise (outside CI)
     make model-params     # refits tests/cases/model_params from the model bench at every corner
     make test             # unit tests, then signoff run on every configuration in signoff/, then signoff/pending
@@ -184,7 +187,8 @@ The planted faults are patches that signoff applies to a copy:
 | tests/faults/gate_select_swapped.patch | the gate selector's control swapped in schematic and layout | function_typical |
 | tests/faults/trip_input_thin_oxide.patch | each detector's input PMOS in thin oxide, in schematic and layout; this moves the trip levels that the model fits | detector_window |
 | tests/faults/vh_tap_low.patch | the layout takes VH one string unit low (two would land on VBN's node) | LVS (signoff/ll_core.toml) |
-| tests/faults/sync_unequal.patch | the upper trip taken from the first stage of its synchroniser | raw_counts |
+| tests/faults/window_count_early.patch | the count started on the first stage of the window synchroniser and stopped on the second | raw_counts |
+| tests/faults/log2_squaring_off_by_one.patch | the squarer normalises one clk early, so the multiplier's leading one is never added | log_encoding |
 
 ## Controller
 
