@@ -11,7 +11,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: rtl layout
 
 # the controller alone, for the ngspice benches; the model is the logic bench's
-CONTROLLER_RTL := rtl/ll_ctrl.sv rtl/ll_clock_gate.sv rtl/ll_delay_line.sv rtl/ll_log2.sv
+CONTROLLER_RTL := rtl/ll_ctrl.sv rtl/ll_counter.sv rtl/ll_clock_gate.sv rtl/ll_delay_line.sv rtl/ll_log2.sv
 
 rtl: build/rtl/ll_ctrl.vvp
 

@@ -12,13 +12,13 @@ import sys
 import reading
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CONTROLLER = ["rtl/ll_ctrl.sv", "rtl/ll_clock_gate.sv", "rtl/ll_delay_line.sv", "rtl/ll_log2.sv"]
+CONTROLLER = ["rtl/ll_ctrl.sv", "rtl/ll_counter.sv", "rtl/ll_clock_gate.sv", "rtl/ll_delay_line.sv", "rtl/ll_log2.sv"]
 ENCODER = ["benches/log2_tb.sv", "rtl/ll_log2.sv"]
 ENCODER_FIGURES = ("log2_error_lsb", "log2_count_error_lsb", "log2_clocks")
 MODEL = ROOT / "rtl" / "ll_core_model.sv"
 PARAMS = ROOT / "tests" / "cases" / "model_params"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-WORKERS = 5
+WORKERS = min(8, os.cpu_count() or 1)
 CLK_NS = 4.0
 FRACTION = 512
 TAPS = 56

@@ -299,11 +299,11 @@ Test mode
 
 With test_mode high the whole controller is clocked by strobe. Each phase advances on a strobe
 edge: PRE0 and PRE1 last one strobe period, a discharge phase ends on the first strobe edge after
-a strobe edge has taken TRIP_LO high, and each discharge phase holds a single discharge. SEL follows test_sel
-directly, so the tester sets the gate level and must change it only during a precharge. The strobe
-period during a precharge must be long enough for VBIAS to settle (16.4 us in every bench).
-trip_raw shows the timed pulse, TRIP_HI and not TRIP_LO gated with PCHG_N, exactly once for each
-discharge. The release delay line is bypassed.
+a strobe edge has taken TRIP_LO high, and each discharge phase holds a single discharge. SEL
+follows test_sel directly, so the tester sets the gate level and must change it only during a
+precharge. The strobe period during a precharge must be long enough for VBIAS to settle (16.4 us
+in every bench). trip_raw shows the timed pulse, TRIP_HI and not TRIP_LO gated with PCHG_N,
+exactly once for each discharge. The release delay line is bypassed.
 
 The controller counts the strobe edges at which the synchronised window is open, 23 bits for each
 discharge. count0 stays in the count register and countB is counted in the timer, which test mode

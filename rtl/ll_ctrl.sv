@@ -62,8 +62,6 @@ module ll_ctrl (
     logic                          awake;
     logic                          root_clock;
     logic                          sequence_clock;
-    logic [CASCADE_BITS+1:0]       count_clock;
-    logic [CASCADE_BITS+1:0]       timer_clock;
     logic                          sequence_enable;
     logic                          idle;
     logic                          released;
@@ -337,114 +335,41 @@ module ll_ctrl (
     end
 
     // count
-    // the low bits form a cascade: bit k is clocked through its own gate from bit k-1's clock,
-    // enabled by bit k-1, so it is clocked only on a carry. Bits 6 to 13 count on a gate from bit
-    // 0's clock, enabled when the low bits are all ones, which keeps them two gates from the root,
-    // and bits 14 to 22 on a gate from theirs, so that no incrementer is longer than nine bits.
-    // A clear or a shift opens every gate. The count is normalised in place for its code, and in
-    // test mode it shifts out on sdo with the timer behind it
+    // the count is normalised in place for its code, and in test mode it shifts out on sdo with the
+    // timer behind it
     assign count_clear = (idle && start) || (precharge_end && phase == PRE1 && !test_mode);
-    // the whole normalise step shifts, so that the count's gate and multiplexers see only the
+    // the whole normalise step shifts, so that the count's gates and multiplexers see only the
     // sequence; the shift on the step's last clk, after the leading one has reached the top,
     // leaves the count unused, because the encoder takes its value on that edge
     assign count_shift = (encoding && encode_step == NORMALISE) || shifting;
     assign count_in    = shifting && timer[COUNT_BITS-1];
 
-    ll_clock_gate count_gate (.clock(root_clock), .enable(count_run || count_clear || count_shift), .gated(count_clock[0]));
-
-    for (genvar k = 1; k < CASCADE_BITS; k++) begin : count_carry
-        ll_clock_gate gate (.clock(count_clock[k-1]), .enable(count[k-1] || count_clear || count_shift),
-                            .gated(count_clock[k]));
-    end
-
-    ll_clock_gate count_middle_gate (.clock(count_clock[0]), .enable((&count[CASCADE_BITS-1:0]) || count_clear || count_shift),
-                                     .gated(count_clock[CASCADE_BITS]));
-    ll_clock_gate count_upper_gate (.clock(count_clock[CASCADE_BITS]),
-                                    .enable((&count[MIDDLE_BITS-1:CASCADE_BITS]) || count_clear || count_shift),
-                                    .gated(count_clock[CASCADE_BITS+1]));
-
-    for (genvar k = 0; k < CASCADE_BITS; k++) begin : count_bit
-        always_ff @(posedge count_clock[k] or negedge reset_n)
-            if (!reset_n)
-                count[k] <= 1'b0;
-            else if (count_clear)
-                count[k] <= 1'b0;
-            else if (count_shift)
-                count[k] <= k == 0 ? count_in : count[(k == 0 ? 0 : k - 1)];
-            else
-                count[k] <= !count[k];
-    end
-
-    always_ff @(posedge count_clock[CASCADE_BITS] or negedge reset_n)
-        if (!reset_n)
-            count[MIDDLE_BITS-1:CASCADE_BITS] <= '0;
-        else if (count_clear)
-            count[MIDDLE_BITS-1:CASCADE_BITS] <= '0;
-        else if (count_shift)
-            count[MIDDLE_BITS-1:CASCADE_BITS] <= count[MIDDLE_BITS-2:CASCADE_BITS-1];
-        else
-            count[MIDDLE_BITS-1:CASCADE_BITS] <= count[MIDDLE_BITS-1:CASCADE_BITS] + 1'b1;
-
-    always_ff @(posedge count_clock[CASCADE_BITS+1] or negedge reset_n)
-        if (!reset_n)
-            count[COUNT_BITS-1:MIDDLE_BITS] <= '0;
-        else if (count_clear)
-            count[COUNT_BITS-1:MIDDLE_BITS] <= '0;
-        else if (count_shift)
-            count[COUNT_BITS-1:MIDDLE_BITS] <= count[COUNT_BITS-2:MIDDLE_BITS-1];
-        else
-            count[COUNT_BITS-1:MIDDLE_BITS] <= count[COUNT_BITS-1:MIDDLE_BITS] + 1'b1;
+    ll_counter #(.BITS(COUNT_BITS), .LOW_BITS(CASCADE_BITS), .MIDDLE_BITS(MIDDLE_BITS)) count_register (
+        .clock(root_clock),
+        .reset_n(reset_n),
+        .run(count_run),
+        .clear(count_clear),
+        .shift(count_shift),
+        .shift_in(count_in),
+        .value(count)
+    );
 
     // timer
-    // the same structure; it runs through precharges, recharges and each discharge until the
-    // window opens, and restarts at the start and at the end of each precharge and each discharge.
-    // In test mode it holds the second count instead
+    // it runs through precharges, recharges and each discharge until the window opens, and restarts
+    // at the start and at the end of each precharge and each discharge. In test mode it holds the
+    // second count instead
     assign timer_run   = test_mode ? counting && second_in_timer : !idle && !counting && !timer_full;
     assign timer_clear = (idle && start) || (!test_mode && (precharge_end || discharge_end));
 
-    ll_clock_gate timer_gate (.clock(root_clock), .enable(timer_run || timer_clear || shifting), .gated(timer_clock[0]));
-
-    for (genvar k = 1; k < CASCADE_BITS; k++) begin : timer_carry
-        ll_clock_gate gate (.clock(timer_clock[k-1]), .enable(timer[k-1] || timer_clear || shifting), .gated(timer_clock[k]));
-    end
-
-    ll_clock_gate timer_middle_gate (.clock(timer_clock[0]), .enable((&timer[CASCADE_BITS-1:0]) || timer_clear || shifting),
-                                     .gated(timer_clock[CASCADE_BITS]));
-    ll_clock_gate timer_upper_gate (.clock(timer_clock[CASCADE_BITS]),
-                                    .enable((&timer[MIDDLE_BITS-1:CASCADE_BITS]) || timer_clear || shifting),
-                                    .gated(timer_clock[CASCADE_BITS+1]));
-
-    for (genvar k = 0; k < CASCADE_BITS; k++) begin : timer_bit
-        always_ff @(posedge timer_clock[k] or negedge reset_n)
-            if (!reset_n)
-                timer[k] <= 1'b0;
-            else if (timer_clear)
-                timer[k] <= 1'b0;
-            else if (shifting)
-                timer[k] <= k == 0 ? 1'b0 : timer[(k == 0 ? 0 : k - 1)];
-            else
-                timer[k] <= !timer[k];
-    end
-
-    always_ff @(posedge timer_clock[CASCADE_BITS] or negedge reset_n)
-        if (!reset_n)
-            timer[MIDDLE_BITS-1:CASCADE_BITS] <= '0;
-        else if (timer_clear)
-            timer[MIDDLE_BITS-1:CASCADE_BITS] <= '0;
-        else if (shifting)
-            timer[MIDDLE_BITS-1:CASCADE_BITS] <= timer[MIDDLE_BITS-2:CASCADE_BITS-1];
-        else
-            timer[MIDDLE_BITS-1:CASCADE_BITS] <= timer[MIDDLE_BITS-1:CASCADE_BITS] + 1'b1;
-
-    always_ff @(posedge timer_clock[CASCADE_BITS+1] or negedge reset_n)
-        if (!reset_n)
-            timer[COUNT_BITS-1:MIDDLE_BITS] <= '0;
-        else if (timer_clear)
-            timer[COUNT_BITS-1:MIDDLE_BITS] <= '0;
-        else if (shifting)
-            timer[COUNT_BITS-1:MIDDLE_BITS] <= timer[COUNT_BITS-2:MIDDLE_BITS-1];
-        else
-            timer[COUNT_BITS-1:MIDDLE_BITS] <= timer[COUNT_BITS-1:MIDDLE_BITS] + 1'b1;
+    ll_counter #(.BITS(COUNT_BITS), .LOW_BITS(CASCADE_BITS), .MIDDLE_BITS(MIDDLE_BITS)) timer_register (
+        .clock(root_clock),
+        .reset_n(reset_n),
+        .run(timer_run),
+        .clear(timer_clear),
+        .shift(shifting),
+        .shift_in(1'b0),
+        .value(timer)
+    );
 
     // log code of a phase: 512 (e - r) + f, with 2^r discharges
     ll_log2 log2 (
