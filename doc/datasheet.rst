@@ -243,11 +243,11 @@ window synchroniser directly, and kit clock gates (sg13g2_lgcp_1) make the other
        closing, the line measurement, the dither's six steps, encoding); the encoder and the code
        register share its gate
 
-The routed controller draws 0.26 uW between conversions and 198 uW averaged over one conversion
-at tt, 27 C (471 us), which is 93.3 nJ (flow bench, F2, typical Liberty, activity from a
-gate-level run of the routed netlist with its typical delays). Of the 198 uW the count takes
-61 uW, the timer 44 uW, the window synchroniser 30 uW and the gates that hold and join the clocks
-21 uW. The conversion power misses its 100 uW row, because a counter stage whose clock runs at
+The routed controller draws 0.26 uW between conversions and 199 uW averaged over one conversion
+at tt, 27 C (471 us), which is 93.7 nJ (flow bench, F3, typical Liberty, activity from a
+gate-level run of the routed netlist with its typical delays). In F2, whose design differed only
+in the count and the timer written out twice, the count took 61 uW of 198 uW, the timer 44 uW,
+the window synchroniser 30 uW and the gates that hold and join the clocks 21 uW. The conversion power misses its 100 uW row, because a counter stage whose clock runs at
 250 MHz costs about 25 uW in the kit's typical Liberty and a kit clock gate 4 to 12 uW (see the
 open items).
 
@@ -267,7 +267,7 @@ while VBN rises.
      - Value
      - Source
    * - Controller energy (controller_energy_nj)
-     - 93.29 nJ
+     - 93.70 nJ
      - routed netlist
    * - Core charge over the wake and the first precharge (core_wake_charge_pc)
      - 49.885 pC
@@ -285,10 +285,10 @@ while VBN rises.
      - 1.8271 nJ
      - extracted
    * - Energy of one conversion (conversion_energy_nj)
-     - 95.12 nJ
+     - 95.53 nJ
      - routed netlist and extracted
 
-The figures come from hand run F2 (signoff sim flow, tt).
+The figures come from hand run F3 (signoff sim flow, tt).
 
 Sensors that share VREF must be powered up and down together, or share it through less than
 100 Ohm: each draws 1.6 uA from VREF while on, and through the 10 kOhm line of the benches a
@@ -449,8 +449,10 @@ are:
    * - F2
      - ``signoff sim signoff/lumen_leak.toml flow --corner tt`` (``make flow``) on the tree of
        commit f6840f8
-   * - L1
-     - ``python3 benches/logic.py`` on the tree of commit f6840f8
+   * - F3
+     - the same on the tree of commit c2d8741
+   * - L2
+     - ``python3 benches/logic.py`` on the tree of commit c2d8741
    * - N1
      - ``python3 benches/logic.py --encoder`` on the tree of commit baaff87, whose encoder is that
        of f6840f8
@@ -494,7 +496,7 @@ are:
      - within 1.0 C
      - 0.56 C at ff
      - model
-     - L1
+     - L2
    * - Trimmed error under mismatch, mean and 3 sigma, 30 samples, tt, 1.08 V, at 0, 50, 75, 100 C
      - within 2.5 C
      - -0.46 to 0.27 C, -0.39 to 0.19 C, -0.36 to 0.07 C, -0.02 to 0.47 C
@@ -584,27 +586,27 @@ are:
      - 0
      - 0 of 2003
      - model and RTL
-     - L1
+     - L2
    * - Raw counts against the trip_raw pulse widths (raw_counts)
      - at most 1 count
      - 0.77 count
      - model and RTL
-     - L1
+     - L2
    * - Controller outputs unknown after reset, Icarus (logic_reset)
      - 0
      - 0
      - RTL
-     - L1
+     - L2
    * - Setup and hold slack of the routed controller, slow and fast, 5% derate
      - at least 0
-     - 0.174 ns (setup, slow), 0.048 ns (hold, fast)
+     - 0.263 ns (setup, slow), 0.023 ns (hold, fast)
      - routed netlist
-     - F2
+     - F3
    * - Routing and antenna violations of the routed controller
      - 0
      - 0
      - routed layout
-     - F2
+     - F3
    * - Calibration spread, 3 sigma of the error after trim over 0 to 100 C, tt, trimmed from 1 conversion and from the mean of 16
      - (none)
      - 0.50 C and 0.14 C
@@ -642,10 +644,10 @@ are:
      - C9
    * - Area of the controller's cells (controller_area)
      - at most 13000 um2
-     - 19939 um2 (missed; 22104 um2 in C13 with a held copy of the first count, 39316 um2 in C9
+     - 19970 um2 (missed; 22104 um2 in C13 with a held copy of the first count, 39316 um2 in C9
        with the log2 table)
      - synthesis
-     - F2
+     - F3
 
 Noise. ngspice's devices are silent in a transient, so every noise figure here is an estimate: the
 model's shot noise is sized from .noise runs of M1 and SENSE at each gate level at each corner,
@@ -708,5 +710,5 @@ The list ``signoff/pending`` holds every figure not met. For the user of the mac
 - tB at ff, 100 C is 154 ns, below the plan's 0.2 us, so that the slowest mismatch sample at ss,
   0 C still converts within 24 ms.
 - The one-point trim at 50 C (error_one_point, a stretch row) misses its 3 C at ff (3.53 C).
-- The controller draws 198 uW averaged over a conversion against a 100 uW budget, and has
-  19,939 um2 of cells against a 13,000 um2 target (F2). Between conversions it draws 0.26 uW.
+- The controller draws 199 uW averaged over a conversion against a 100 uW budget, and has
+  19,970 um2 of cells against a 13,000 um2 target (F3). Between conversions it draws 0.26 uW.

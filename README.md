@@ -66,7 +66,8 @@ the plan that are not met, are listed in `signoff/pending`.
 | C13 | `.ci/run` on a clean clone of commit 44027ea with an empty HOME (the power-down, the gated controller and the log2 encoder) |
 | I1 | `signoff sim signoff/lumen_leak.toml idle --corner tt,ff` on the tree of commit 553763d |
 | F2 | `make flow` (`signoff sim signoff/lumen_leak.toml flow --corner tt`) on the tree of commit f6840f8 |
-| L1 | `python3 benches/logic.py` on the tree of commit f6840f8 |
+| F3 | the same on the tree of commit c2d8741 |
+| L2 | `python3 benches/logic.py` on the tree of commit c2d8741 |
 | N1 | `python3 benches/logic.py --encoder` on the tree of commit baaff87, whose encoder is that of f6840f8 |
 | RP1 | `make ripple` on the tree of commit c78d1e2 |
 | SP2 | `make spread` at commit 905b637 |
@@ -93,12 +94,12 @@ the limit.
 | Slowest of 30 mismatch samples, ss, 0 C (mismatch_finishing) | at most 30 ms | 23.9 ms | 20% | extracted |
 | Analog supply current, tt, 27 C (supply_current) | at most 4 uA | 3.24 uA | 19% | extracted |
 | Model against transistors (model_agreement) | within 0.5 C | 0.025 tt, 0.015 ss, 0.088 ff, 0.015 sf, 0.037 fs C | 82% | model and extracted |
-| Failed checks of the controller's testbench (logic_bench), L1 | 0 | 0 of 2003 | met | model and RTL |
-| Raw counts against the pulse widths (raw_counts), L1 | at most 1 count | 0.77 | 23% | model and RTL |
-| Outputs unknown after reset in Icarus (logic_reset), L1 | 0 | 0 | met | RTL |
-| Setup slack, slow and fast, 5% derate (flow_setup), F2 | at least 0 | 0.174 ns (slow) | 0.174 ns | routed netlist |
-| Hold slack, slow and fast, 5% derate (flow_hold), F2 | at least 0 | 0.048 ns (fast) | 0.048 ns | routed netlist |
-| Routing and antenna violations (flow_violations), F2 | 0 | 0 | met | routed layout |
+| Failed checks of the controller's testbench (logic_bench), L2 | 0 | 0 of 2003 | met | model and RTL |
+| Raw counts against the pulse widths (raw_counts), L2 | at most 1 count | 0.77 | 23% | model and RTL |
+| Outputs unknown after reset in Icarus (logic_reset), L2 | 0 | 0 | met | RTL |
+| Setup slack, slow and fast, 5% derate (flow_setup), F3 | at least 0 | 0.263 ns (slow) | 0.263 ns | routed netlist |
+| Hold slack, slow and fast, 5% derate (flow_hold), F3 | at least 0 | 0.023 ns (fast) | 0.023 ns | routed netlist |
+| Routing and antenna violations (flow_violations), F3 | 0 | 0 | met | routed layout |
 | Stretch: error after a one-point trim at 50 C (error_one_point) | within 3 C | 3.53 C at ff (missed); 0.11 C at tt | -18% | extracted |
 | Stretch: quantisation step at 100 C, tt (quantisation), C13 | at most 0.5 C | 0.33 C (0.49 C in C9 with the log2 table) | 35% | model |
 
@@ -107,7 +108,7 @@ The project's own rows, from C9 unless a row names another run:
 | Row | Limit | Figure | Margin |
 |---|---|---|---|
 | Error after trim, the design target (error_margin), extracted | at most 1.0 C | 0.47 C at ff | 53% |
-| The same through the controller's code, 1 C steps (error_margin_code), model, L1 | at most 1.0 C | 0.56 C at ff | 44% |
+| The same through the controller's code, 1 C steps (error_margin_code), model, L2 | at most 1.0 C | 0.56 C at ff | 44% |
 | Detectors' share of the ratio error on the real discharge (detector_error), extracted | at most 0.3% | 1.81% at ff (missed); 0.50% at best | -503% |
 | VBIAS excursion in the second window (vbias_excursion), extracted | at most 20 uV | 362 uV at ff (missed); 29 uV at best | -1710% |
 | Largest coupling from a trip output to a level net or SENSE (trip_coupling), extracted | at most 0.1 fF | 0.018 fF | 82% |
@@ -120,18 +121,18 @@ The project's own rows, from C9 unless a row names another run:
 | Core current in power-down, tt, 27 C (idle_current), extracted, C13 | at most 10 nA | 3.2 nA | 68% |
 | First reading after power-down against a settled one (wake_shift), extracted, C13 | at most 0.1 C | 2e-5 C at ss, 0.0013 C at ff | 99% |
 | Log code against 512 log2 of the count (log_encoding), RTL, N1 | at most 1 LSB | 0.72 LSB | 28% |
-| Controller power between conversions (controller_idle_power), routed netlist, F2 | at most 1 uW | 0.26 uW | 74% |
-| Controller power over a conversion, tt, 27 C (controller_power), routed netlist, F2 | at most 100 uW | 198 uW (missed; 248 uW in C13) | -98% |
-| Controller area (controller_area), synthesis, F2 | at most 13000 um2 | 19939 um2 (missed; 22104 um2 in C13) | -53% |
+| Controller power between conversions (controller_idle_power), routed netlist, F3 | at most 1 uW | 0.26 uW | 74% |
+| Controller power over a conversion, tt, 27 C (controller_power), routed netlist, F3 | at most 100 uW | 199 uW (missed; 248 uW in C13) | -99% |
+| Controller area (controller_area), synthesis, F3 | at most 13000 um2 | 19970 um2 (missed; 22104 um2 in C13) | -54% |
 
 Other figures:
 
 | Quantity | Figure | Source, run |
 |---|---|---|
 | Core area (ll_core.area_um2) | 11967 um2 (9445 um2 at commit 977086c, before the drop and sense capacitors grew) | layout, C9 |
-| Controller area | 19939 um2 of cells (F2); 22104 um2 in C13, with a held copy of the first count and a parallel dither product; 39316 um2 in C9, with the log2 table and the 56-flip-flop line measurement | synthesis, F2, C13 and C9 |
+| Controller area | 19970 um2 of cells (F3); 22104 um2 in C13, with a held copy of the first count and a parallel dither product; 39316 um2 in C9, with the log2 table and the 56-flip-flop line measurement | synthesis, F3, C13 and C9 |
 | Core current in power-down at ff, 100 C | 260 nA, mostly M1's leakage from SENSE held at VDDA | extracted, I1 |
-| Energy of one conversion, tt, 27 C | 95.12 nJ, of which the controller takes 93.29 nJ and the core 1.827 nJ with its wake-up (flow bench) | routed netlist and extracted, F2 |
+| Energy of one conversion, tt, 27 C | 95.53 nJ, of which the controller takes 93.70 nJ and the core 1.827 nJ with its wake-up (flow bench) | routed netlist and extracted, F3 |
 | tB at 100 C | 581 ns tt, 2.78 us ss, 154 ns ff, 1.22 us sf, 307 ns fs (47 ns at ff at commit 977086c) | extracted, C9 |
 | The reading's constants | c0 = -778.3858 K, c1 = -2.276117, A_ref = 1589.278 K; one-point B0 = -81.80573 K, C = -868.686 K | extracted, S2 |
 | Calibration spread, 3 sigma, trimmed from 1 and from 16 conversions, tt | 0.50 C and 0.14 C | model (noise estimated from .noise), SP2 |
