@@ -247,9 +247,9 @@ The routed controller draws 0.26 uW between conversions and 199 uW averaged over
 at tt, 27 C (471 us), which is 93.7 nJ (flow bench, F3, typical Liberty, activity from a
 gate-level run of the routed netlist with its typical delays). In F2, whose design differed only
 in the count and the timer written out twice, the count took 61 uW of 198 uW, the timer 44 uW,
-the window synchroniser 30 uW and the gates that hold and join the clocks 21 uW. The conversion power misses its 100 uW row, because a counter stage whose clock runs at
-250 MHz costs about 25 uW in the kit's typical Liberty and a kit clock gate 4 to 12 uW (see the
-open items).
+the window synchroniser 30 uW and the gates that hold and join the clocks 21 uW. The conversion
+power misses its 100 uW row, because a counter stage whose clock runs at 250 MHz costs about
+25 uW in the kit's typical Liberty and a kit clock gate 4 to 12 uW (see the open items).
 
 The flow bench also prints the energy of one conversion at tt, 27 C and 1.2 V, core and
 controller together. The core's part comes from a transient of the extracted core driven through

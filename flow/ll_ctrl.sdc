@@ -72,8 +72,9 @@ set_multicycle_path -hold 1 -from [get_cells {discharges* period_taps*}] -to [ge
 set_false_path -from [get_ports test_mode]
 
 # trip_hi and trip_lo come from the core's detectors, asynchronous to both clocks; their window
-# enters through one flip-flop whose output the gates' latches sample a period later, and trip_lo
-# alone through a flip-flop of the sequence, in test mode only
+# enters through a two-flip-flop synchroniser, and trip_lo alone through a flip-flop of the
+# sequence, which reads it on every strobe in test mode and otherwise once, two clk after the
+# synchronised window has closed
 set_false_path -from [get_ports {trip_hi trip_lo}]
 
 # delay line
