@@ -323,7 +323,8 @@ least 16 conversions (or the mean lnR of 16 raw-count pairs). The reading in kel
 with the fixed constants below. C takes out the curvature of M1's own law (its slope factor n
 falls by about 1.3% from 0 to 50 C), which follows A. Because C is linear in A, the difference of
 the two trim equations is linear in A: the tester solves it for A, then takes C and B. The mean
-matters because each discharge carries shot noise (the calibration spread below).
+matters because each discharge carries noise, from the current onto SENSE and from the detectors
+(the calibration spread below counts only the first).
 
 .. list-table::
    :header-rows: 1
@@ -607,12 +608,15 @@ are:
      - 0
      - routed layout
      - F3
-   * - Calibration spread, 3 sigma of the error after trim over 0 to 100 C, tt, trimmed from 1 conversion and from the mean of 16
+   * - Calibration spread, 3 sigma of the error after trim over 0 to 100 C, tt, trimmed from 1
+       conversion and from the mean of 16 (from the current noise onto SENSE alone; the
+       detectors' own noise is not included)
      - (none)
      - 0.50 C and 0.14 C
      - model (noise estimated from .noise)
      - SP2
-   * - One sigma of a reading from single discharges, 100 C
+   * - One sigma of a reading from single discharges, 100 C, from the current noise onto SENSE
+       alone (the detectors' own noise is not included)
      - (none)
      - 0.19 C (ss) to 0.26 C (ff)
      - model (estimate from .noise)
@@ -651,10 +655,11 @@ are:
 
 Noise. ngspice's devices are silent in a transient, so every noise figure here is an estimate: the
 model's shot noise is sized from .noise runs of M1 and SENSE at each gate level at each corner,
-and applied to each discharge through a seeded generator. The repeats of normal mode lower the
-noise of the short discharge by the square root of their number. A trim from single conversions
-leaves a 3-sigma spread of 0.50 C, and the mean of 16 conversions at each trim point brings it to
-0.14 C (SP2).
+and applied to each discharge through a seeded generator. Only the current noise onto SENSE is
+estimated. Each detector's own input noise also moves its trip and is not included, so these
+figures are lower bounds. The repeats of normal mode lower the noise of the short discharge by
+the square root of their number. A trim from single conversions leaves a 3-sigma spread of
+0.50 C, and the mean of 16 conversions at each trim point brings it to 0.14 C (SP2).
 
 Model. The real-number model (rtl/ll_core_model.sv) integrates the discharge of SENSE with M1's
 weak-inversion current, whose slope factor n, prefactor and dependence on its drain voltage are

@@ -130,6 +130,12 @@ in normal mode (C4).
      - The tester averages at least 16 conversions at each trim point. The noise is an estimate
        from .noise, not from the transient, which is noiseless.
      - make spread (the model with its shot noise, 40 parts at tt), datasheet.
+   * - C5a
+     - C5's estimate leaves out each detector's own input noise, which moves its trip directly, so
+       the stated noise figures are too small.
+     - minor
+     - The datasheet states them as lower bounds.
+     - No bench runs the detectors' noise.
    * - C6
      - Rise and fall skew of an output pad adds about 0.15 ns to trip_raw pulses, 0.25% of tB at
        90 C, ff.

@@ -135,7 +135,7 @@ Other figures:
 | Energy of one conversion, tt, 27 C | 95.53 nJ, of which the controller takes 93.70 nJ and the core 1.827 nJ with its wake-up (flow bench) | routed netlist and extracted, F3 |
 | tB at 100 C | 581 ns tt, 2.78 us ss, 154 ns ff, 1.22 us sf, 307 ns fs (47 ns at ff at commit 977086c) | extracted, C9 |
 | The reading's constants | c0 = -778.3858 K, c1 = -2.276117, A_ref = 1589.278 K; one-point B0 = -81.80573 K, C = -868.686 K | extracted, S2 |
-| Calibration spread, 3 sigma, trimmed from 1 and from 16 conversions, tt | 0.50 C and 0.14 C | model (noise estimated from .noise), SP2 |
+| Calibration spread, 3 sigma, trimmed from 1 and from 16 conversions, tt | 0.50 C and 0.14 C | model (current noise onto SENSE alone, estimated from .noise; the detectors' noise is not included), SP2 |
 | VREF's DC load | 1.61 uA at tt, 27 C; 1.19 to 2.52 uA over the corners | extracted, C9 |
 | Largest change of VREF's pin current during a conversion | 2.6 nA at tt, 27 C; 5.4 nA at ff; budget 20 nA | extracted, C9 |
 | VBIAS excursion in the second discharge's window | 362 uV at ff, 100 C; budget 20 uV, open | extracted, C9 |
