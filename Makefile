@@ -2,7 +2,11 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
-KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/ll_core.py
+# the kit's pycells write fixed-name modules to the temp folder: one folder a tree, so that
+# parallel builds in copies of the tree do not remove each other's
+KLAYOUT_TMP = $(CURDIR)/build/klayout_tmp
+KLAYOUT_RUN = mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/ll_core.py
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
