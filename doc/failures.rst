@@ -396,7 +396,8 @@ Parallel layout builds sharing the kit's temp modules
 Sign-off builds the two circuit faults with ``make layout`` in two copies of the tree at once. The
 kit's pycell library writes each preprocessed pycell module to a fixed name in the temp folder
 (``/tmp/ntap1_code_pre.py`` and the like), imports it and deletes it, so one KLayout run can delete
-a module that the other is still loading. C17 failed so: trip_input_thin_oxide's build stopped
-with FileNotFoundError on ``/tmp/ntap1_code_pre.py``. Six copies built at once by hand failed 4 of
-30 times. The Makefile now runs KLayout with TMPDIR in the tree's own ``build/klayout_tmp``: the
-same six copies then built 60 of 60 times, each GDS identical to the one from before the change.
+a module that the other is still loading. C17 failed so: its two fault builds ended 0.3 s apart, and
+trip_input_thin_oxide's stopped with FileNotFoundError on ``/tmp/ntap1_code_pre.py``. Six copies
+built at once failed 4 of 30 times (B1). The Makefile now runs KLayout with TMPDIR in the tree's own
+``build/klayout_tmp``: the same six copies then built 60 of 60 times (B2), each GDS identical to the
+one from before the change.
