@@ -399,5 +399,5 @@ kit's pycell library writes each preprocessed pycell module to a fixed name in t
 a module that the other is still loading. C17 failed so: its two fault builds ended 0.3 s apart, and
 trip_input_thin_oxide's stopped with FileNotFoundError on ``/tmp/ntap1_code_pre.py``. Six copies
 built at once failed 4 of 30 times (B1). The Makefile now runs KLayout with TMPDIR in the tree's own
-``build/klayout_tmp``: the same six copies then built 60 of 60 times (B2), each GDS identical to the
-one from before the change.
+``build/klayout_tmp``: the same six copies then built 60 of 60 times (B2), and the one GDS compared
+against one from B1 was identical.

@@ -72,7 +72,8 @@ the plan that are not met, are listed in `signoff/pending`.
 | RP1 | `make ripple` on the tree of commit c78d1e2 |
 | SP2 | `make spread` at commit 905b637 |
 | C17 | `.ci/run` on a clean clone of commit c156cef with an empty HOME; it failed in the build of the fault trip_input_thin_oxide (doc/failures.rst) |
-| B1 | six clean clones of commit c156cef, `make layout` in all six at once, five rounds; then B2, the same ten rounds with the Makefile of commit 284e0fc |
+| B1 | six clean clones of commit c156cef, `make layout` in all six at once, five rounds |
+| B2 | the same six clones with the Makefile of commit 284e0fc, ten rounds; the last GDS of one clone compared with KLayout's LayoutDiff against one from B1 |
 | XR2 | `make crossings` on the tree of commit 905b637, with sense_other and m1_ic run by hand after the target stopped on trip_pair's miss at ff_hot_low (doc/crossings.rst) |
 
 signoff's own tables (build/signoff/NAME/spec/table.md) print "met on the schematic" for the rows
